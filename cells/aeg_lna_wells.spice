@@ -1,0 +1,27 @@
+* Junctions of the LNA core's wells, placed beside the drawn core
+* The kit's Magic rules extract no n-well to substrate or p-well to deep n-well diode, and a
+* C-only extraction carries no leakage, so these stay schematic devices on the core's ports.
+* Each is the kit diode at its drawn area and perimeter. Magic's own area term (120 aF/um2) stays
+* in the extraction on top, which puts each string well about 4 % high in capacitance; we keep the
+* diode whole because its area part carries a sixth of the well's leakage at 70 C.
+.subckt aeg_lna_wells inn n1 n2 n3 n4 n5 n6 n7 n8 n9 out vref vdd vss
+
+* string wells to the substrate, one well a node
+DW0 vss inn sky130_fd_pr__model__parasitic__diode_ps2nw area=1.6 pj=5.2 $ end well, one diode and its tap
+DW1 vss n1 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ two diodes and a tap, 0.84 x 2.8 um
+DW2 vss n2 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ as DW1
+DW3 vss n3 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ as DW1
+DW4 vss n4 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ as DW1
+DW5 vss n5 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ as DW1
+DW6 vss n6 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ as DW1
+DW7 vss n7 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ as DW1
+DW8 vss n8 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ as DW1
+DW9 vss n9 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ as DW1
+DW10 vss out sky130_fd_pr__model__parasitic__diode_ps2nw area=1.6 pj=5.2 $ end well, one diode and its tap
+
+* settle switch's isolated p-well (at vref) and its deep n-well (at vdd)
+* Plain diodes of the kit's parasitic models: the kit's pw2dn subcircuit has a 9e-10 Ohm series
+* resistance that left vref's operating point 6 mV off.
+DPW vref vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=9 pj=12 $ 3 x 3 um p-well
+DDN vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=25 pj=20 $ 5 x 5 um deep n-well
+.ends aeg_lna_wells
