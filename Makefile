@@ -37,6 +37,18 @@ build/rtl/pixel_config_reset.vvp: rtl/pixel_config.sv tb/pixel_config_reset.sv
 benches: benches/generate.py
 	$(PYTHON) benches/generate.py
 
+# The LNA core's GDS and its picture; PYTHON_EXE is the Python that has the klayout module.
+PYTHON_EXE ?= python3
+
+.PHONY: layout
+layout: build/gds/aeg_lna_core.gds doc/lna_core.png
+
+build/gds/aeg_lna_core.gds: layout/lna_core.py
+	$(PYTHON) layout/lna_core.py --out $@
+
+doc/lna_core.png: build/gds/aeg_lna_core.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $< $@
+
 test: all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 

@@ -1,0 +1,23 @@
+"""Picture of a GDS with the kit's layer colours, for the docs."""
+
+import argparse
+import os
+
+import klayout.lay as lay
+
+parser = argparse.ArgumentParser(description=__doc__)
+parser.add_argument("gds")
+parser.add_argument("png")
+parser.add_argument("--width", type=int, default=900)
+args = parser.parse_args()
+
+view = lay.LayoutView()
+view.load_layout(args.gds)
+view.load_layer_props(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.zoom_fit()
+box = view.box()
+height = round(args.width * box.height() / box.width())
+view.save_image_with_options(args.png, args.width, height, 0, 0, 0, box, True)
