@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/aegnode.toml
 
-.PHONY: all gmid rtl benches test signoff settle-long clean
+.PHONY: all gmid rtl benches test signoff settle-long crossings clean
 
 all: gmid rtl
 
@@ -13,17 +13,11 @@ gmid: build/gmid/nfet_01v8_tt_27C.csv
 build/gmid/nfet_01v8_tt_27C.csv: gmid/sweep.py
 	$(PYTHON) gmid/sweep.py --out build/gmid
 
-rtl: build/rtl/pixel_config.vvp build/rtl/pixel_config_bench.vvp build/rtl/pixel_config_tb.vvp build/rtl/pixel_config_reset.vvp
+rtl: build/rtl/pixel_config.vvp build/rtl/pixel_config_tb.vvp build/rtl/pixel_config_reset.vvp
 
 build/rtl/pixel_config.vvp: rtl/pixel_config.sv tb/pixel_config_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s pixel_config_cosim -o $@ $^
-
-# The function bench runs the sequencer at a tenth of its lengths from a 50 kHz clock: the same
-# settle times with a tenth of the clock edges, each of which costs the whole pixel a time step.
-build/rtl/pixel_config_bench.vvp: rtl/pixel_config.sv tb/pixel_config_cosim.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -s pixel_config_cosim -P pixel_config_cosim.LNA_SETTLE_CYCLES=50 -P pixel_config_cosim.VGA_SETTLE_CYCLES=25 -o $@ $^
 
 build/rtl/pixel_config_tb.vvp: rtl/pixel_config.sv tb/pixel_config_tb.sv
 	mkdir -p build/rtl
@@ -58,6 +52,11 @@ signoff: all
 # The settle bench over 60 s at the typical corner, too long for CI.
 settle-long: all
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt --at settle_end=60
+
+# Each block's shortest bench at the crossings of the ranges that no locked corner covers.
+CROSSINGS := ff_1v7_hot,ss_hot,ff_cold,tt_rc_high_cold,tt_rc_high_hot,tt_rc_low_cold,tt_rc_low_hot
+crossings: all
+	$(SIGNOFF) sim benches/crossings.toml chain_ac chain_psrr chain_thd lna_loop vga_loop startup --corner $(CROSSINGS)
 
 clean:
 	rm -rf build

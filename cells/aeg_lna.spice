@@ -21,6 +21,6 @@ XI2 settle_b vss vss vdd vdd settle_on sky130_fd_sc_hd__inv_1
 * about 1 fF of substrate and C1's bottom plate 0.2 pF of shield.
 CWPAD pad vss 1f
 CWSH pad vref 0.2p
-CWIN inn vss 2f
+CWIN inn vref 2f
 CWOUT out vss 10f
 .ends aeg_lna_stage
