@@ -7,21 +7,21 @@
 .subckt aeg_lna_wells inn n1 n2 n3 n4 n5 n6 n7 n8 n9 out vref vdd vss
 
 * string wells to the substrate, one well a node
-DW0 vss inn sky130_fd_pr__model__parasitic__diode_ps2nw area=1.6 pj=5.2 $ end well, one diode and its tap
-DW1 vss n1 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ two diodes and a tap, 0.84 x 2.8 um
-DW2 vss n2 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ as DW1
-DW3 vss n3 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ as DW1
-DW4 vss n4 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ as DW1
-DW5 vss n5 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ as DW1
-DW6 vss n6 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ as DW1
-DW7 vss n7 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ as DW1
-DW8 vss n8 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ as DW1
-DW9 vss n9 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ as DW1
-DW10 vss out sky130_fd_pr__model__parasitic__diode_ps2nw area=1.6 pj=5.2 $ end well, one diode and its tap
+DW0 vss inn sky130_fd_pr__model__parasitic__diode_ps2nw area=1.49 pj=5.22 $ end well, one diode and its tap, 0.84 x 1.77 um
+DW1 vss n1 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.33 pj=7.22 $ two diodes and a tap, 0.84 x 2.77 um
+DW2 vss n2 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.33 pj=7.22 $ as DW1
+DW3 vss n3 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.33 pj=7.22 $ as DW1
+DW4 vss n4 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.33 pj=7.22 $ as DW1
+DW5 vss n5 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.33 pj=7.22 $ as DW1
+DW6 vss n6 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.33 pj=7.22 $ as DW1
+DW7 vss n7 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.33 pj=7.22 $ as DW1
+DW8 vss n8 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.33 pj=7.22 $ as DW1
+DW9 vss n9 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.33 pj=7.22 $ as DW1
+DW10 vss out sky130_fd_pr__model__parasitic__diode_ps2nw area=1.49 pj=5.22 $ as DW0
 
 * settle switch's isolated p-well (at vref) and its deep n-well (at vdd)
 * Plain diodes of the kit's parasitic models: the kit's pw2dn subcircuit has a 9e-10 Ohm series
 * resistance that left vref's operating point 6 mV off.
-DPW vref vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=9 pj=12 $ 3 x 3 um p-well
-DDN vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=25 pj=20 $ 5 x 5 um deep n-well
+DPW vref vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=13.95 pj=15.2 $ 4.5 x 3.1 um p-well inside the n-well ring
+DDN vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=35.51 pj=24 $ 6.7 x 5.3 um deep n-well
 .ends aeg_lna_wells

@@ -212,7 +212,7 @@ UNIT = 4.3
 GAP = 1.9
 CAP_PITCH = UNIT + GAP
 INNER_COLS, INNER_ROWS = 11, 19
-EXIT_ROW = 16          # the op-amp input leaves the ring above this ring unit
+EXIT_ROW = 16          # the op-amp input leaves the ring above this row
 
 
 def unit_roles():
@@ -246,56 +246,62 @@ def cap_array(cell, ax, ay):
     roles = unit_roles()
     cols, rows = INNER_COLS + 2, INNER_ROWS + 2
     at = {key: (ax + key[0] * CAP_PITCH, ay + key[1] * CAP_PITCH) for key in roles}
-    active, dummy = [], []
+    spine = INNER_COLS
+
+    # The bottom plates join down the columns and across two rows, the top plates along the rows and
+    # up one column, so metal4 of the input crosses the pad's metal3 only at those few places.
+    pad_rows = (2, rows - 3)
     for key, role in roles.items():
         x, y = at[key]
         box(cell, CAPM, x, y, x + UNIT, y + UNIT)
-        via3_grid(cell, x, y, UNIT, 0.85)
         box(cell, M3, x - 0.14, y - 0.14, x + UNIT + 0.14, y + UNIT + 0.14)
-        square = gdstk.rectangle((x - GAP / 2, y - GAP / 2), (x + UNIT + GAP / 2, y + UNIT + GAP / 2))
-        (dummy if role == "dummy" else active).append(square)
+        right, above = roles.get((key[0] + 1, key[1])), roles.get((key[0], key[1] + 1))
         if role == "c1":
-            for step in ((1, 0), (0, 1)):
-                other = (key[0] + step[0], key[1] + step[1])
-                if roles.get(other) == "c1":
-                    if step == (1, 0):
-                        box(cell, M3, x + UNIT, y - 0.14, x + CAP_PITCH, y + UNIT + 0.14)
-                    else:
-                        box(cell, M3, x - 0.14, y + UNIT, x + UNIT + 0.14, y + CAP_PITCH)
-        elif role == "c2":
-            box(cell, M3, x + UNIT, y + UNIT / 2 - 0.3, x + UNIT + 0.44, y + UNIT / 2 + 0.3)
-            cut_square(cell, VIA2, x + UNIT + 0.25, y + UNIT / 2)
-            box(cell, M2, x + UNIT + 0.065, y + UNIT / 2 - 0.185, x + UNIT + 0.435, y + UNIT / 2 + 0.185)
-            out_drop = (x + UNIT + 0.25, y + UNIT / 2)
-        else:
-            # the dummy's bottom plate reaches its top plate and the shield through a strip beside the capm
-            below = key == (cols - 1, EXIT_ROW)
-            sy = y - 0.45 if below else y + UNIT
-            vy = sy + 0.21 if below else sy + 0.24
-            box(cell, M3, x + 0.5, sy, x + UNIT - 0.5, sy + 0.45)
-            cut_square(cell, VIA3, x + 1.0, vy)
-            cut_square(cell, VIA2, x + UNIT - 1.0, vy)
-            box(cell, M2, x + UNIT - 1.0 - 0.185, vy - 0.185, x + UNIT - 1.0 + 0.185, vy + 0.185)
-            cut_square(cell, VIA1, x + UNIT - 1.0, vy)
-    # op-amp input plane and the dummies' plane on metal4
-    inn_plane = gdstk.offset(gdstk.boolean(active, [], "or"), -0.3)
-    ex, ey = at[(cols - 1, EXIT_ROW)]
-    exit_y = ey + UNIT + GAP / 2
-    cut = gdstk.rectangle((ex - GAP, exit_y - 0.65), (ex + UNIT + GAP, exit_y + 0.65))
-    ring = gdstk.boolean(gdstk.offset(gdstk.boolean(dummy, [], "or"), -0.3), cut, "not")
-    for polygon in inn_plane:
-        cell.add(gdstk.Polygon(polygon.points, layer=M4[0], datatype=M4[1]))
-    for polygon in ring:
-        cell.add(gdstk.Polygon(polygon.points, layer=M4[0], datatype=M4[1]))
-    right = max(p[0] for polygon in inn_plane for p in polygon.points)
+            if above == "c1":
+                box(cell, M3, x - 0.14, y + UNIT, x + UNIT + 0.14, y + CAP_PITCH)
+            if right == "c1" and key[1] in pad_rows:
+                box(cell, M3, x + UNIT, y - 0.14, x + CAP_PITCH, y + UNIT + 0.14)
+        if role in ("c1", "c2"):
+            # Magic counts metal4 over the bottom plate as wiring capacitance on top of the MIM's own,
+            # so the top plates are reached by narrow lines rather than a plane.
+            cx, cy = x + UNIT / 2, y + UNIT / 2
+            for dx in (-0.3, 0.3):
+                cut_square(cell, VIA3, cx + dx, cy)
+            box(cell, M4, x + 0.6, cy - 0.17, x + UNIT - 0.6, cy + 0.17)
+            if right in ("c1", "c2"):
+                box(cell, M4, cx, cy - 0.17, cx + CAP_PITCH, cy + 0.17)
+            if above in ("c1", "c2") and (key[0] == spine or key[1] in (1, rows - 3) and key[0] == cols // 2):
+                box(cell, M4, cx - 0.17, cy, cx + 0.17, cy + CAP_PITCH)
+        if role == "c2":
+            box(cell, M3, x + UNIT, y + 0.5, x + UNIT + 0.44, y + 1.1)
+            cut_square(cell, VIA2, x + UNIT + 0.25, y + 0.8)
+            box(cell, M2, x + UNIT + 0.065, y + 0.8 - 0.185, x + UNIT + 0.435, y + 0.8 + 0.185)
+            out_drop = (x + UNIT + 0.25, y + 0.8)
+        if role == "dummy":
+            # both plates on vref, through a strip above the capm down to the shield
+            box(cell, M3, x + 0.5, y + UNIT, x + UNIT - 0.5, y + UNIT + 0.45)
+            box(cell, M4, x, y, x + UNIT, y + UNIT + 0.41)
+            via3_grid(cell, x, y, UNIT, 0.85)
+            cut_square(cell, VIA3, x + 1.0, y + UNIT + 0.24)
+            cut_square(cell, VIA2, x + UNIT - 1.0, y + UNIT + 0.24)
+            stack(cell, x + UNIT - 1.0, y + UNIT + 0.24, LI, M2)
+            box(cell, M2, x + UNIT - 1.185, y + UNIT + 0.055, x + UNIT - 0.815, y + UNIT + 0.425)
+
+    # the input leaves through the ring beside the spine
+    sx, sy = at[(spine, EXIT_ROW)]
+    exit_y = sy + UNIT + (0.41 + GAP) / 2
+    box(cell, M4, sx + UNIT / 2 - 0.17, exit_y - 0.2, sx + UNIT / 2 + 0.17, exit_y + 0.2)
+    right = at[(cols - 1, EXIT_ROW)][0] + UNIT + 0.5
+
     # pad drop from a bridge between two C1 units near the bottom
     px, py = at[(3, 1)]
-    pad_drop = (px + UNIT + GAP / 2, py + 1.0)
+    pad_drop = (px + UNIT / 2, py + UNIT + GAP / 2)
     cut_square(cell, VIA2, *pad_drop)
     box(cell, M2, pad_drop[0] - 0.185, pad_drop[1] - 0.185, pad_drop[0] + 0.185, pad_drop[1] + 0.185)
     x0, y0 = at[(0, 0)]
     x1, y1 = at[(cols - 1, rows - 1)]
-    return dict(exit=(right, exit_y), pad=pad_drop, out=out_drop, box=(x0, y0, x1 + UNIT, y1 + UNIT))
+    return dict(exit=(sx + UNIT / 2, exit_y), exit_right=right, pad=pad_drop, out=out_drop,
+                box=(x0, y0, x1 + UNIT, y1 + UNIT))
 
 
 def compensation(cell, cx, cy, size=56.0):
@@ -402,8 +408,8 @@ def switch(cell, sx, sy):
                 dnwell=(dw, dh), pwell=opening)
 
 
-TRUNKS = ["inn", "inp", "cs", "dp", "dn", "vbp", "tail", "vdd", "first", "mirror", "vcasn", "sp", "sn", "sp1", "sn1", "amp", "vss"]
-PORT_TRUNKS = ["inn", "inp", "vbp", "vdd", "vcasn", "amp", "vss"]
+TRUNKS = ["inn", "", "inp", "cs", "dp", "dn", "vbp", "tail", "vdd", "first", "mirror", "vcasn", "sp", "sn", "sp1", "sn1", "amp", "vss"]
+PORT_TRUNKS = ["inn", "", "inp", "vbp", "vdd", "vcasn", "amp", "vss"]
 
 
 def trunk_x(net):
@@ -458,11 +464,13 @@ def build():
     ay = -((INNER_ROWS + 1) * CAP_PITCH + UNIT)
     caps = cap_array(top, ax, ay)
     exit_x, exit_y = caps["exit"]
-    box(top, M4, exit_x - 0.3, exit_y - 0.2, trunk_x("inn") + 0.25, exit_y + 0.2)
+    box(top, M4, exit_x - 0.17, exit_y - 0.2, trunk_x("inn") + 0.25, exit_y + 0.2)
     cut_square(top, VIA3, trunk_x("inn"), exit_y)
     reach["inn"].append(exit_y)
-    box(top, M1, ax - 1.0, ay - 3.6, array_right + 1.0, -UNIT + UNIT + 1.0)
-    box(top, M1, array_right, exit_y - 1.0, trunk_x("inn") + 0.6, exit_y + 1.0)
+
+    # vref shield on local interconnect, under the array and the input's route to the op-amp
+    box(top, LI, ax - 1.0, ay - 3.6, array_right + 1.0, 1.0)
+    box(top, LI, array_right, exit_y - 1.0, trunk_x("inn") + 0.6, exit_y + 1.0)
 
     # pad terminal below the ring
     px, py = caps["pad"]
@@ -471,58 +479,55 @@ def build():
     box(top, M3, px - 1.0, ay - 2.5, px + 1.0, ay - 1.45)
     label(top, M3, "pad", px, ay - 1.95)
 
-    # diode string below the array, the op-amp input end on the right
-    string_x, string_y = -7.0, ay - 8.5
+    # diode string above the array, the op-amp input end on the right, the switch beside it
+    string_x, string_y = -7.0, 3.6
     nodes = string(top, string_x, string_y)
     for k in range(1, 10):
         label(top, M1, f"n{k}", *nodes[k])
-    out_y = string_y - 1.5
-
-    # settle switch under the channel
     sw = switch(top, -1.5, string_y - 1.16)
-    source_y = sw["source"][1]
-    box(top, M1, string_x - 0.355, string_y + 1.09, string_x + 1.06, string_y + 1.32)
-    via_on_bus(top, string_x + 0.9, source_y)
-    via_on_bus(top, sw["source"][0], source_y)
-    box(top, M2, string_x + 0.7, source_y - 0.2, sw["source"][0] + 0.2, source_y + 0.2)
-    cut_square(top, VIA2, trunk_x("inn"), source_y)
-    reach["inn"].append(source_y)
     label(top, M1, "on", *sw["gate"])
 
-    # out: C2's bottom plate, the string's last node and the switch drain
+    # inn: the string's first node and the switch source, on metal1 into the trunk
+    sx, sy = sw["source"]
+    box(top, M1, string_x - 0.355, sy - 0.115, sx, sy + 0.115)
+    via_on_bus(top, sx, sy)
+    box(top, M2, trunk_x("inn") - 0.2, sy - 0.2, sx + 0.16, sy + 0.2)
+    cut_square(top, VIA2, trunk_x("inn"), sy)
+    reach["inn"].append(sy)
+
+    # out: C2's bottom plate, the string's last node and the switch drain, along the array's top
     ox, oy = caps["out"]
+    out_y = 1.7
     end = string_x - 10 * WELL_PITCH
-    box(top, M1, end - 1.06, string_y + 1.09, end + 0.355 - 0.29, string_y + 1.32)
+    box(top, M1, end - 1.06, string_y + 1.09, end - 0.065, string_y + 1.32)
     via_on_bus(top, end - 0.9, string_y + 1.2)
     box(top, M2, end - 1.1, out_y - 0.2, end - 0.7, string_y + 1.4)
-    box(top, M2, ox - 0.185, out_y - 0.2, ox + 0.185, oy)
-    via_on_bus(top, sw["drain"][0], sw["drain"][1])
-    box(top, M2, sw["drain"][0] - 0.2, out_y - 0.2, sw["drain"][0] + 0.2, sw["drain"][1] + 0.2)
-    box(top, M2, ox - 0.185, out_y - 0.2, sw["drain"][0] + 0.2, out_y + 0.2)
+    box(top, M2, ox - 0.185, oy, ox + 0.185, out_y + 0.2)
+    dx, dy = sw["drain"]
+    via_on_bus(top, dx, dy)
+    box(top, M2, dx - 0.2, out_y - 0.2, dx + 0.2, dy + 0.2)
+    box(top, M2, ox - 0.185, out_y - 0.2, dx + 0.2, out_y + 0.2)
     label(top, M2, "out", ox, out_y)
 
-    # vdd to the deep n-well's ring, vref from the p-well tap to the shield
+    # vdd to the deep n-well's ring, vref from the p-well tap down to the shield
     ring_y = sw["ring"][1]
     box(top, M1, sw["ring"][0], ring_y - 0.145, trunk_x("vdd") + 0.25, ring_y + 0.145)
     stack(top, trunk_x("vdd"), ring_y, M1, M3)
     reach["vdd"].append(ring_y)
     bx, by = sw["body"]
-    via_on_bus(top, bx, by)
-    shield_y = ay - 2.8
-    box(top, M2, bx - 0.2, by - 0.2, bx + 0.2, shield_y + 0.2)
-    box(top, M2, array_right - 0.5, shield_y - 0.2, bx + 0.2, shield_y + 0.2)
-    cut_square(top, VIA1, array_right - 0.2, shield_y)
-    label(top, M1, "vref", ax, ay - 3.0)
+    stack(top, bx, by, M1, M3)
+    box(top, M3, bx - 0.2, 0.8, bx + 0.2, by)
+    stack(top, bx, 0.8, LI, M3)
+    label(top, M3, "vref", bx, 2.0)
 
-    # trunks, with the shield under the op-amp input's trunk
+    # trunks, with the shield under the op-amp input's part of the channel
     for net, levels in reach.items():
-        if levels:
+        if net and levels:
             x = trunk_x(net)
             box(top, M3, x - BUS / 2, min(levels) - 0.3, x + BUS / 2, max(levels) + 0.3)
             if net in PORT_TRUNKS:
                 label(top, M3, net, x, (min(levels) + max(levels)) / 2)
-    switch_top = string_y - 1.16 + 5.3 + 0.5
-    box(top, M1, trunk_x("inn") - 0.6, switch_top + 1.0, trunk_x("inn") + 0.6, max(reach["inn"]) + 0.6)
+    box(top, LI, array_right + 1.0, min(reach["inn"]) - 1.0, rows_x - 0.5, 1.3)
     return library, top, sw
 
 
