@@ -182,12 +182,12 @@ def ota_rows():
     nc_n = dict(w=15, l=1, cols=["mirror", "sn", "mirror"], gates=["vcasn", "vcasn"])
     second = dict(w=5, l=1, cols=["amp", "vss"], gates=["first"])
     ncascode = Row("ncascode", "n", [dict(nc_p), dict(nc_n), dict(nc_n), dict(nc_p), second], tap="vss")
-    p_first = ["sp", "sp1", "vss", "sn1", "sn", "sn1", "vss", "sp1", "sp"]
-    n_first = ["sn", "sn1", "vss", "sp1", "sp", "sp1", "vss", "sn1", "sn"]
-    mirror_top = Row("mirror_top", "n", [dict(w=7.5, l=20, cols=p_first, gates=["mirror"] * 8)], tap="vss")
-    mirror_bottom = Row("mirror_bottom", "n", [dict(w=7.5, l=20, cols=n_first, gates=["mirror"] * 8)], tap="vss")
-    return [(tail, "vdd"), (cascode, "vdd"), (pair_top, "cs"), (pair_bottom, "cs"), (folded, "cs"), (ncascode, None),
-            (mirror_top, None), (mirror_bottom, None)]
+    p_first = ["sp", "sp1", "vss", "sn1", "sn"]
+    n_first = ["sn", "sn1", "vss", "sp1", "sp"]
+    mirrors = [Row(f"mirror{index}", "n", [dict(w=7.5, l=20, cols=cols, gates=["mirror"] * 4)], tap="vss")
+               for index, cols in enumerate([p_first, n_first, n_first, p_first])]
+    return [(tail, "vdd"), (cascode, "vdd"), (pair_top, "cs"), (pair_bottom, "cs"), (folded, "cs"), (ncascode, None)] + \
+        [(row, None) for row in mirrors]
 
 
 def row_contacts(cell, x0, x1, y0, y1, metal=True):
@@ -305,12 +305,15 @@ def cap_array(cell, ax, ay):
 
 
 def compensation(cell, cx, cy, size=56.0):
-    """Cc from (cx, cy): returns the x of its via strip and the right edge."""
+    """Cc from (cx, cy), its top plate reached by metal4 lines: returns the x of its via strip."""
     box(cell, CAPM, cx, cy, cx + size, cy + size)
     box(cell, M3, cx - 0.14, cy - 0.14, cx + size + 0.14, cy + size + 0.14)
     box(cell, M3, cx - 0.74, cy - 0.14, cx - 0.14, cy + size + 0.14)
-    box(cell, M4, cx - 0.1, cy - 0.1, cx + size + 0.1, cy + size + 0.1)
     via3_grid(cell, cx, cy, size, 2.0)
+    for row in range(28):
+        y = cy + 1.0 + row * 2.0
+        box(cell, M4, cx + 0.83, y - 0.17, cx + size - 0.83, y + 0.17)
+    box(cell, M4, cx + 0.83, cy + 0.83, cx + 1.17, cy + size - 0.83)
     return cx - 0.44
 
 
@@ -429,17 +432,16 @@ def build():
         oy = cursor - row.top
         placed.append((row, well, oy))
         cursor = oy + row.bottom - 0.8
-    narrow = max(row.width for row, _, _ in placed if not row.name.startswith("mirror"))
-    mirror_top = next(oy + row.top for row, _, oy in placed if row.name == "mirror_top")
-    cc_x, cc_y = rows_x + narrow + 3.0, mirror_top + 1.5
+    # Cc lies over the load mirror, its bottom plate dropping onto the mirror rows' sp buses
+    mirror_bottom = min(oy + row.bottom for row, _, oy in placed)
+    cc_x, cc_y = rows_x + 2.0, mirror_bottom + 0.5
     wells = {}
     for row, well, oy in placed:
         buses = row.draw(top, rows_x, oy)
         for net, levels in buses.items():
             for y in levels:
                 right = rows_x + row.width + 0.2
-                if row.name == "ncascode" and net == "sp":
-                    right = cc_x - 0.2
+                if row.name.startswith("mirror") and net == "sp":
                     cut_square(top, VIA2, cc_x - 0.44, y)
                 box(top, M2, trunk_x(net) - 0.3, y - BUS / 2, right, y + BUS / 2)
                 cut_square(top, VIA2, trunk_x(net), y)
@@ -452,9 +454,9 @@ def build():
         box(top, NWELL, x0, y0, x1, y1)
 
     # compensation capacitor beside the narrow rows, its top plate to the op-amp output
-    amp_y = next(oy + row.sd_y["amp"] for row, _, oy in placed if row.name == "ncascode") + 0.5
+    amp_y = cc_y + 1.0
     compensation(top, cc_x, cc_y)
-    box(top, M4, trunk_x("amp") - 0.25, amp_y - 0.2, cc_x, amp_y + 0.2)
+    box(top, M4, trunk_x("amp") - 0.25, amp_y - 0.2, cc_x + 1.0, amp_y + 0.2)
     cut_square(top, VIA3, trunk_x("amp"), amp_y)
     reach["amp"].append(amp_y)
 

@@ -85,3 +85,23 @@ At l = 4 the nfet mirror's flicker noise was the largest part of the LNA op-amp'
 
 The vss rejection at ff_hot is 40.6 dB, with 0.6 dB to spare; the op-amps' tail current follows vbp, which moves with the supplies through the output conductance of the nfet that sets it.
 A cascode on that nfet, gated by vcasn, raised the vdd rejection by about 10 dB at every corner, but lowered the vss rejection to 43.3 dB at tt and 39.5 dB at ff_hot (chain_psrr), so it was taken out again.
+
+## LNA core layout: taps within 15 um
+
+Magic's full rules (LU.2 and LU.3) want every diffusion within 15 um of a tap of the other type, which the KLayout deck does not check.
+The first drawn core had taps only at the ends of each row, so the middle of the 35 um input-pair rows and the whole folded-cascode row failed.
+Every row now has a tap column at each end and between its groups, joined by a tap strip under the row.
+The load mirror's fingers went from 15 to 7.5 um for the same reason, in four rows of four fingers, and the compensation capacitor now lies over them.
+
+## LNA core layout: the diodes' poly contacts
+
+The string's diodes first had their poly contact 0.21 um from the p+ diffusion.
+Magic asks for 0.235 um (licon.9 with psdm.5a), so the contact heads were moved out, and the wells stay 0.84 by 2.77 um.
+
+## LNA core layout: metal4 over the MIM units
+
+With one metal4 plane over the C1 and C2 units, Magic's C-only extraction gave 0.63 pF from inn to pad on top of C1's 8 pF.
+Magic counts metal4 over a MIM's bottom plate as wiring capacitance, although the capm plate at the metal4's own potential lies between them.
+The top plates are now reached by one 0.34 um metal4 line a row and one spine column, and the bottom plates are joined down the columns and across two rows only, so the two networks cross in few places.
+The extraction then gives 0.17 pF from inn to pad.
+The vref shield moved from metal1 to local interconnect at the same time, which lowered the pad's capacitance to vref from 0.30 to 0.18 pF.
