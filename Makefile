@@ -6,7 +6,7 @@ CONFIG := signoff/aegnode.toml
 
 .PHONY: all gmid rtl benches test signoff settle-long crossings clean
 
-all: gmid rtl
+all: gmid rtl layout
 
 gmid: build/gmid/nfet_01v8_tt_27C.csv
 
