@@ -291,17 +291,13 @@ def cap_array(cell, ax, ay):
     sx, sy = at[(spine, EXIT_ROW)]
     exit_y = sy + UNIT + (0.41 + GAP) / 2
     box(cell, M4, sx + UNIT / 2 - 0.17, exit_y - 0.2, sx + UNIT / 2 + 0.17, exit_y + 0.2)
-    right = at[(cols - 1, EXIT_ROW)][0] + UNIT + 0.5
 
     # pad drop from a bridge between two C1 units near the bottom
     px, py = at[(3, 1)]
     pad_drop = (px + UNIT / 2, py + UNIT + GAP / 2)
     cut_square(cell, VIA2, *pad_drop)
     box(cell, M2, pad_drop[0] - 0.185, pad_drop[1] - 0.185, pad_drop[0] + 0.185, pad_drop[1] + 0.185)
-    x0, y0 = at[(0, 0)]
-    x1, y1 = at[(cols - 1, rows - 1)]
-    return dict(exit=(sx + UNIT / 2, exit_y), exit_right=right, pad=pad_drop, out=out_drop,
-                box=(x0, y0, x1 + UNIT, y1 + UNIT))
+    return dict(exit=(sx + UNIT / 2, exit_y), pad=pad_drop, out=out_drop)
 
 
 def compensation(cell, cx, cy, size=56.0):
@@ -453,7 +449,7 @@ def build():
     for x0, y0, x1, y1 in wells.values():
         box(top, NWELL, x0, y0, x1, y1)
 
-    # compensation capacitor beside the narrow rows, its top plate to the op-amp output
+    # compensation capacitor, its top plate to the op-amp output
     amp_y = cc_y + 1.0
     compensation(top, cc_x, cc_y)
     box(top, M4, trunk_x("amp") - 0.25, amp_y - 0.2, cc_x + 1.0, amp_y + 0.2)
