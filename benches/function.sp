@@ -1,4 +1,4 @@
-* function: the whole pixel with its logic from a supply ramp, writes of 0000 and 1111, then a 1 mV, 1 kHz tone
+* function: the whole pixel with its logic from a supply ramp, its holds, a settle request, writes of 0000 and 1111, then a 1 mV, 1 kHz tone
 .include fixture.spice
 .include logic.spice
 
@@ -9,11 +9,26 @@ VREF vref_in 0 pwl(0 0 10u {vref})
 VBATH bath 0 pwl(0 0 10u {vref})
 VS src bath sin(0 1m 1k 3m)
 
+* Wells charged
+* At power-up the strings' inner wells charge from 0 V through the diodes, which takes about a minute
+* at 0 C with the switches closed, far beyond this run. We preset them to vref, their closed-switch level,
+* so the bench writes a power-up hold of a millisecond instead of the controller's minute. The LNA's
+* input node is left to the op-amp, since a preset there while the bath is still at 0 V would leave its
+* charge on C1 (see benches/settle.sp).
+.ic v(xpix.xl.xst.n1)={vref} v(xpix.xl.xst.n2)={vref} v(xpix.xl.xst.n3)={vref}
+.ic v(xpix.xl.xst.n4)={vref} v(xpix.xl.xst.n5)={vref} v(xpix.xl.xst.n6)={vref}
+.ic v(xpix.xl.xst.n7)={vref} v(xpix.xl.xst.n8)={vref} v(xpix.xl.xst.n9)={vref}
+.ic v(xpix.xv.xcore.inn)={vref}
+.ic v(xpix.xv.xcore.xs.n1)={vref} v(xpix.xv.xcore.xs.n2)={vref} v(xpix.xv.xcore.xs.n3)={vref}
+.ic v(xpix.xv.xcore.xs.n4)={vref} v(xpix.xv.xcore.xs.n5)={vref} v(xpix.xv.xcore.xs.n6)={vref}
+.ic v(xpix.xv.xcore.xs.n7)={vref} v(xpix.xv.xcore.xs.n8)={vref} v(xpix.xv.xcore.xs.n9)={vref}
+.ic v(xpix.xv.xcore.xs.n10)={vref} v(xpix.xv.xcore.xs.n11)={vref} v(xpix.xv.xcore.xs.n12)={vref}
+.ic v(xpix.xv.xcore.xs.n13)={vref}
+
 * configuration port
-* The sequencer runs from a 50 kHz clock with a tenth of its cycle counts (build/rtl/pixel_config_bench.vvp),
-* so the settle times stay 1 ms and 0.5 ms with a tenth of the clock edges. Each edge restarts the
-* whole pixel's time step. The logic bench checks the product's counts at 500 kHz.
-XLOGIC clk rst_n wr d0 d1 d2 d3 d4 g0 g1 g2 g3 settle_lna settle_vga vdd vss pixel_logic
+* The sequencer runs from a 50 kHz clock, a tenth of the array's, to save the pixel a time step at
+* every edge, so each hold lasts 2^N times 20 us. The logic bench checks the product at 500 kHz.
+XLOGIC clk rst_n wr a0 a1 d0 d1 d2 d3 d4 g0 g1 g2 g3 settle_lna settle_vga vdd vss pixel_logic
 VCLK clk_run 0 pulse(0 {vdd} 30u 20n 20n 9.98u 20u)
 VGATE clk_on 0 pwl(0 1 2.7m 1 2.701m 0)
 BCLK clk_gate 0 v = v(clk_run)*v(clk_on)
@@ -21,13 +36,20 @@ RCLK clk_gate clk 1k
 CCLK clk 0 10f
 VRST rst_n 0 pwl(0 0 50u 0 50.01u {vdd})
 
-* writes of 0000 and 1111, each high across one rising edge (at 1.63 ms and 2.13 ms)
-VWR wr 0 pwl(0 0 1.62m 0 1.6201m {vdd} 1.64m {vdd} 1.6401m 0 2.12m 0 2.1201m {vdd} 2.14m {vdd} 2.1401m 0)
-VD0 d0 0 pwl(0 0 1.9m 0 1.9001m {vdd})
-VD1 d1 0 pwl(0 0 1.9m 0 1.9001m {vdd})
-VD2 d2 0 pwl(0 0 1.9m 0 1.9001m {vdd})
-VD3 d3 0 pwl(0 0 1.9m 0 1.9001m {vdd})
-VD4 d4 0 0
+* Writes, each high across one rising edge
+* 0.11 ms LNA hold 2^5 (0.64 ms), 0.13 ms rebuild hold 2^5, 0.15 ms write hold 2^4 (0.32 ms),
+* 0.17 ms settle request with code 1111, 1.63 ms code 0000, 2.13 ms code 1111
+.param t1=0.1m t2=0.12m t3=0.14m t4=0.16m t5=1.62m t6=2.12m
+VWR wr 0 pwl(0 0 {t1} 0 {t1+0.1u} {vdd} {t1+20u} {vdd} {t1+20.1u} 0 {t2} 0 {t2+0.1u} {vdd} {t2+20u} {vdd} {t2+20.1u} 0
++ {t3} 0 {t3+0.1u} {vdd} {t3+20u} {vdd} {t3+20.1u} 0 {t4} 0 {t4+0.1u} {vdd} {t4+20u} {vdd} {t4+20.1u} 0
++ {t5} 0 {t5+0.1u} {vdd} {t5+20u} {vdd} {t5+20.1u} 0 {t6} 0 {t6+0.1u} {vdd} {t6+20u} {vdd} {t6+20.1u} 0)
+VA0 a0 0 pwl(0 0 {t1} 0 {t1+0.1u} {vdd} {t2} {vdd} {t2+0.1u} 0 {t3} 0 {t3+0.1u} {vdd} {t4} {vdd} {t4+0.1u} 0)
+VA1 a1 0 pwl(0 0 {t2} 0 {t2+0.1u} {vdd} {t4} {vdd} {t4+0.1u} 0)
+VD0 d0 0 pwl(0 0 {t1} 0 {t1+0.1u} {vdd} {t3} {vdd} {t3+0.1u} 0 {t4} 0 {t4+0.1u} {vdd} {t5} {vdd} {t5+0.1u} 0 {t6} 0 {t6+0.1u} {vdd})
+VD1 d1 0 pwl(0 0 {t4} 0 {t4+0.1u} {vdd} {t5} {vdd} {t5+0.1u} 0 {t6} 0 {t6+0.1u} {vdd})
+VD2 d2 0 pwl(0 0 {t1} 0 {t1+0.1u} {vdd} {t5} {vdd} {t5+0.1u} 0 {t6} 0 {t6+0.1u} {vdd})
+VD3 d3 0 pwl(0 0 {t4} 0 {t4+0.1u} {vdd} {t5} {vdd} {t5+0.1u} 0 {t6} 0 {t6+0.1u} {vdd})
+VD4 d4 0 pwl(0 0 {t4} 0 {t4+0.1u} {vdd} {t4+20.1u} {vdd} {t4+20.2u} 0)
 XISE 0 vss vss vdd vdd sel sky130_fd_sc_hd__inv_1
 
 .control

@@ -1,30 +1,102 @@
-* settle: the VGA output's largest excursion after the settle sequence, code 1111, no tone
+* settle: time to record and excursion of the column after power-up, a settle request and a gain write, code 1111, no tone
 .include fixture.spice
 
-.param settle_end=0.5
-.csparam settle_end={settle_end}
+* Holds as the controller writes them, each 2^N cycles of the 500 kHz clock (see rtl/pixel_config.sv).
+* power_hold is the LNA hold of the first request after reset. It is short here because the wells start
+* charged (below). Each event gets its own window, and the run ends after three.
+.param power_hold=13 lna_hold=9 rebuild_hold=16 write_hold=9
+.param window=1
+.param cycle=2u
+.param vga_hold={pow(2,max(rebuild_hold,write_hold))*cycle}
+.param t_reset=0.1m t_first=0.2m
+.param t_power_lna={t_first+pow(2,power_hold)*cycle}
+.param t_power_vga={t_power_lna+vga_hold}
+.param t_request={window}
+.param t_request_lna={t_request+pow(2,lna_hold)*cycle}
+.param t_request_vga={t_request_lna+vga_hold}
+.param t_write={2*window}
+.param t_write_away_end={t_write+pow(2,write_hold)*cycle}
+.param t_back={t_write+4*pow(2,write_hold)*cycle}
+.param t_back_end={t_back+pow(2,write_hold)*cycle}
+.param settle_end={3*window}
+.csparam t_reset={t_reset} t_request={t_request} t_write={t_write} settle_end={settle_end}
+.param edge=100n
+
+* Wells charged
+* After power-up the strings' inner wells charge from 0 V through the diodes themselves, which takes
+* about a minute at 0 C with the switches closed. We preset them to vref, their closed-switch level, so the
+* run starts from a charged channel. At 70 C the leakage pulls the middle wells some 20 to 30 mV below
+* vref, and they reach that within the power-up hold. The LNA's input node is left to the op-amp: it is
+* driven through the closed switch, and a preset there while the bath is still at 0 V would leave 0.45 V
+* on C1 that drains through the electrode for minutes. Passing well_start=0 gives a power-up from empty wells.
+.param well_start={vref}
+.ic v(xpix.xl.xst.n1)={well_start} v(xpix.xl.xst.n2)={well_start} v(xpix.xl.xst.n3)={well_start}
+.ic v(xpix.xl.xst.n4)={well_start} v(xpix.xl.xst.n5)={well_start} v(xpix.xl.xst.n6)={well_start}
+.ic v(xpix.xl.xst.n7)={well_start} v(xpix.xl.xst.n8)={well_start} v(xpix.xl.xst.n9)={well_start}
+.ic v(xpix.xv.xcore.inn)={well_start}
+.ic v(xpix.xv.xcore.xs.n1)={well_start} v(xpix.xv.xcore.xs.n2)={well_start} v(xpix.xv.xcore.xs.n3)={well_start}
+.ic v(xpix.xv.xcore.xs.n4)={well_start} v(xpix.xv.xcore.xs.n5)={well_start} v(xpix.xv.xcore.xs.n6)={well_start}
+.ic v(xpix.xv.xcore.xs.n7)={well_start} v(xpix.xv.xcore.xs.n8)={well_start} v(xpix.xv.xcore.xs.n9)={well_start}
+.ic v(xpix.xv.xcore.xs.n10)={well_start} v(xpix.xv.xcore.xs.n11)={well_start} v(xpix.xv.xcore.xs.n12)={well_start}
+.ic v(xpix.xv.xcore.xs.n13)={well_start}
+
+* supply, reference and bath ramp together
 VDD vdd 0 pwl(0 0 10u {vdd})
 VSS vss 0 0
 VREF vref_in 0 pwl(0 0 10u {vref})
 VBATH bath 0 pwl(0 0 10u {vref})
 VS src bath 0
 
-* the sequencer's timing: LNA released at 1 ms, VGA at 1.5 ms
-XIG0 0 vss vss vdd vdd g0 sky130_fd_sc_hd__inv_1
-XIG1 0 vss vss vdd vdd g1 sky130_fd_sc_hd__inv_1
-XIG2 0 vss vss vdd vdd g2 sky130_fd_sc_hd__inv_1
-XIG3 0 vss vss vdd vdd g3 sky130_fd_sc_hd__inv_1
+* Sequencer outputs
+* Each line is the complement of the sequencer's output through a kit inverter. Both settle lines are
+* high from reset to the first request. The writes go to 0000 and back to 1111, and each raises settle_vga.
+XIG0 g0_n vss vss vdd vdd g0 sky130_fd_sc_hd__inv_1
+XIG1 g1_n vss vss vdd vdd g1 sky130_fd_sc_hd__inv_1
+XIG2 g2_n vss vss vdd vdd g2 sky130_fd_sc_hd__inv_1
+XIG3 g3_n vss vss vdd vdd g3 sky130_fd_sc_hd__inv_1
 XISL settle_lna_n vss vss vdd vdd settle_lna sky130_fd_sc_hd__inv_1
 XISV settle_vga_n vss vss vdd vdd settle_vga sky130_fd_sc_hd__inv_1
 XISE 0 vss vss vdd vdd sel sky130_fd_sc_hd__inv_1
-VSL settle_lna_n 0 pwl(0 0 1m 0 1.001m {vdd})
-VSV settle_vga_n 0 pwl(0 0 1.5m 0 1.501m {vdd})
+VSL settle_lna_n 0 pwl(0 0 {t_power_lna} 0 {t_power_lna + edge} {vdd}
++ {t_request} {vdd} {t_request + edge} 0 {t_request_lna} 0 {t_request_lna + edge} {vdd})
+VSV settle_vga_n 0 pwl(0 0 {t_power_vga} 0 {t_power_vga + edge} {vdd}
++ {t_request} {vdd} {t_request + edge} 0 {t_request_vga} 0 {t_request_vga + edge} {vdd}
++ {t_write} {vdd} {t_write + edge} 0 {t_write_away_end} 0 {t_write_away_end + edge} {vdd}
++ {t_back} {vdd} {t_back + edge} 0 {t_back_end} 0 {t_back_end + edge} {vdd})
+VGN g_n 0 pwl(0 0 {t_write} 0 {t_write + edge} {vdd} {t_back} {vdd} {t_back + edge} 0)
+VG0 g0_n g_n 0
+VG1 g1_n g_n 0
+VG2 g2_n g_n 0
+VG3 g3_n g_n 0
 
 .control
-tran 10u $&settle_end 0 100u uic
-let excursion = abs(v(xpix.vga) - v(vref))
-meas tran excursion_v max excursion from=1.6m to=$&settle_end
-let drift = v(xpix.lna) - v(vref)
-meas tran lna_drift_v max drift from=1.1m to=$&settle_end
+save col_out
+let step = settle_end/1e5
+let longest_step = settle_end/3e4
+tran $&step $&settle_end 0 $&longest_step uic
+
+* Final level: the column's mean over the last tenth of each window, before the next event
+let band = 0.05
+let stretch = settle_end/30
+let power_from = t_request - stretch
+let request_from = t_write - stretch
+let write_from = settle_end - stretch
+meas tran power_final_v avg v(col_out) from=$&power_from to=$&t_request
+meas tran request_final_v avg v(col_out) from=$&request_from to=$&t_write
+meas tran write_final_v avg v(col_out) from=$&write_from to=$&settle_end
+
+* Time to record: from the event to the last sample outside the band
+let power_away = abs(v(col_out) - power_final_v)
+let request_away = abs(v(col_out) - request_final_v)
+let write_away = abs(v(col_out) - write_final_v)
+let power_outside = (time - t_reset)*(power_away gt band)
+let request_outside = (time - t_request)*(request_away gt band)
+let write_outside = (time - t_write)*(write_away gt band)
+meas tran power_record_s max power_outside from=$&t_reset to=$&t_request
+meas tran request_record_s max request_outside from=$&t_request to=$&t_write
+meas tran write_record_s max write_outside from=$&t_write to=$&settle_end
+meas tran power_excursion_v max power_away from=$&t_reset to=$&t_request
+meas tran request_excursion_v max request_away from=$&t_request to=$&t_write
+meas tran write_excursion_v max write_away from=$&t_write to=$&settle_end
 .endc
 .end

@@ -10,6 +10,7 @@ module pixel_config_reset;
   logic       clk;
   logic       rst_n;
   logic       wr;
+  logic [1:0] addr;
   logic [4:0] data;
   logic [3:0] gain;
   logic       settle_lna;
@@ -44,9 +45,28 @@ module pixel_config_reset;
       #($unsigned($random(seed)) % 500 + 2);
       clk = random_level();
       wr  = random_level();
+      for (int i = 0; i < 2; i++) addr[i] = random_level();
       for (int i = 0; i < 5; i++) data[i] = random_level();
       sample();
     end
+  endtask
+
+  task automatic clock(input int count);
+    repeat (count) begin
+      #(PERIOD / 2) clk = 1'b1;
+      sample();
+      #(PERIOD / 2 - 1) clk = 1'b0;
+    end
+  endtask
+
+  task automatic write(input logic [1:0] where, input logic [4:0] value);
+    wr   = 1'b1;
+    addr = where;
+    data = value;
+    clock(1);
+    wr   = 1'b0;
+    addr = 2'bx;
+    data = 5'bx;
   endtask
 
   initial begin
@@ -54,23 +74,29 @@ module pixel_config_reset;
     clk   = 1'bx;
     rst_n = 1'bx;
     wr    = 1'bx;
+    addr  = 2'bx;
     data  = 5'bx;
     #100;
     rst_n = 1'b0;
     sample();
     scramble(RESET_STEPS);
 
-    // A clean release must not bring out anything the reset left unknown
+    // A clean release must not bring out anything the reset left unknown, while waiting for the first
+    // request, through the holds written by address, or through a count after a request
     clk  = 1'b0;
     wr   = 1'b0;
+    addr = 2'bx;
     data = 5'bx;
     #(PERIOD);
     rst_n = 1'b1;
-    repeat (RELEASE_CYCLES) begin
-      #(PERIOD / 2) clk = 1'b1;
-      sample();
-      #(PERIOD / 2 - 1) clk = 1'b0;
-    end
+    clock(RELEASE_CYCLES);
+    write(2'd1, 5'd6);
+    write(2'd2, 5'd7);
+    write(2'd3, 5'd5);
+    write(2'd0, 5'b10101);
+    clock(RELEASE_CYCLES);
+    write(2'd0, 5'b00110);
+    clock(RELEASE_CYCLES);
 
     // Reset again between clock edges, in the middle of the sequence
     #(PERIOD / 4);

@@ -136,26 +136,57 @@ def test_power_without_a_supply_fails():
 
 # settle
 
-def settle_circuit(high, low):
-    return f""".param settle_end=0.1
-.csparam settle_end={{settle_end}}
-VREF vref 0 0.45
-BVGA xpix.vga 0 v = 0.45 + {high}*exp(-((time - 5m)/2m)^2) + {low}*exp(-((time - 40m)/2m)^2)
-BLNA xpix.lna 0 v = 0.45 + (time > 1.1m ? 0.06*(1 - exp(-(time - 1.1m)/20m)) : 0)
+SETTLE_TIMES = """.param t_reset=0.1m t_request=1 t_write=2 settle_end=3
+.csparam t_reset={t_reset} t_request={t_request} t_write={t_write} settle_end={settle_end}
 """
 
 
-@pytest.mark.parametrize("high, low", [(0.3, -0.2), (0.2, -0.3)])
-def test_settle_excursion_is_the_larger_either_way(high, low):
-    figures, log = run("settle.sp", settle_circuit(high, low))
-    assert figures["excursion_v"] == pytest.approx(0.3, rel=0.01), log
-    assert figures["lna_drift_v"] == pytest.approx(0.06 * (1 - math.exp(-98.9 / 20)), rel=0.01)
+def settle_column(windows):
+    """A column that steps at each event and decays to its own level: (level, step, time constant) per window."""
+    starts = ["t_reset", "t_request", "t_write"]
+    ends = ["t_request", "t_write", "settle_end + 1"]
+    terms = [f"(time >= {start} && time < {end} ? {level} + {step}*exp(-(time - {start})/{tau}) : 0)"
+             for (level, step, tau), start, end in zip(windows, starts, ends)]
+    return f"{SETTLE_TIMES}BCOL col_out 0 v = 0.9*(time < t_reset) + " + " + ".join(terms) + "\n"
 
 
-def test_settle_ignores_the_time_under_settle():
-    circuit = settle_circuit(0.1, 0.0).replace("BVGA xpix.vga 0 v = 0.45 +", "BVGA xpix.vga 0 v = 0.45 + (time < 1.5m ? 0.9 : 0) +")
-    figures, _ = run("settle.sp", circuit)
-    assert figures["excursion_v"] == pytest.approx(0.1, rel=0.01)
+def test_settle_times_and_excursions_of_known_decays():
+    windows = [(0.80, 0.20, 0.10), (0.85, -0.30, 0.05), (0.75, 0.10, 0.15)]
+    figures, log = run("settle.sp", settle_column(windows))
+    assert figures["power_final_v"] == pytest.approx(0.80, abs=1e-3), log
+    assert figures["request_final_v"] == pytest.approx(0.85, abs=1e-3)
+    assert figures["write_final_v"] == pytest.approx(0.75, abs=1e-3)
+    for name, (_, step, tau) in zip(["power", "request", "write"], windows):
+        assert figures[f"{name}_record_s"] == pytest.approx(tau*math.log(abs(step)/0.05), rel=0.01), name
+        assert figures[f"{name}_excursion_v"] == pytest.approx(abs(step), rel=0.01), name
+
+
+def test_settle_of_a_column_that_stays_in_the_band():
+    figures, _ = run("settle.sp", settle_column([(0.80, 0.04, 0.1), (0.80, -0.04, 0.1), (0.80, 0.0, 0.1)]))
+    assert figures["power_record_s"] == 0
+    assert figures["request_record_s"] == 0
+    assert figures["power_excursion_v"] == pytest.approx(0.04, rel=0.01)
+
+
+def settle_bumps(first, second):
+    """A level column with a bump 50 ms and another 300 ms after the request, each 10 ms wide."""
+    return (f"{SETTLE_TIMES}BCOL col_out 0 v = 0.8 + {first}*exp(-((time - 1.05)/10m)^2)"
+            f" + {second}*exp(-((time - 1.3)/10m)^2)\n")
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.2), (-0.2, 0.3)])
+def test_settle_picks_the_larger_excursion_and_the_later_exit_either_way(first, second):
+    figures, log = run("settle.sp", settle_bumps(first, second))
+    assert figures["request_excursion_v"] == pytest.approx(0.3, rel=0.01), log
+    exit_after = 0.3 + 0.01*math.sqrt(math.log(abs(second)/0.05))
+    assert figures["request_record_s"] == pytest.approx(exit_after, abs=2e-4)
+    assert figures["power_record_s"] == 0
+    assert figures["write_record_s"] == 0
+
+
+def test_settle_without_the_column_fails():
+    _, log = run("settle.sp", f"{SETTLE_TIMES}BCOL col_far 0 v = 0.8\n")
+    assert errors(log)
 
 
 # function

@@ -27,10 +27,24 @@ The corners are tt (1.8 V, 27 C), ss_cold (slow, 1.7 V, 0 C, resistors and capac
 | clk | input | configuration clock |
 | rst_n | input | asynchronous reset, active low; hold it low until the supply and vref are up |
 | wr | input | write strobe |
-| data[4:0] | input | data[3:0] is the code; data[4] = 1 repeats the settle sequence |
+| addr[1:0] | input | register written: 0 code and settle request, 1 LNA hold, 2 rebuild hold, 3 write hold |
+| data[4:0] | input | at address 0, data[3:0] is the code and data[4] = 1 a settle request; at 1 to 3, a hold of 2^data cycles |
 | gain[3:0] | output | VGA code, 1111 after reset |
-| settle_lna | output | high for 500 cycles (1 ms) after reset or a settle request |
-| settle_vga | output | high until 250 cycles (0.5 ms) after settle_lna falls, and for 250 cycles after every write |
+| settle_lna | output | high from reset until the first settle request, then for the LNA hold after every request |
+| settle_vga | output | high while settle_lna is high and for the longer of the rebuild and write holds after it falls; a code write raises it and restarts its count with the longer of the write hold and the one running |
+
+Reset closes both switches and keeps them closed, so the controller writes the three holds for its temperature and then sends the first settle request, whose LNA hold is the power-up hold.
+It can write a shorter LNA hold for later requests once the first has started, because each length is taken when its count starts.
+The reset values (2^9, 2^16 and 2^9 cycles) are the 70 C holds.
+
+| Hold, cycles of 500 kHz | 70 C | 27 C | 0 C |
+|---|---|---|---|
+| LNA hold at power-up, wells from 0 V | 2^13 (16 ms) | 2^23 (17 s) | 2^25 (67 s) |
+| LNA hold after a later request | 2^9 (1 ms) | 2^9 | 2^9 |
+| rebuild hold | 2^16 (131 ms) | 2^22 (8.4 s) | 2^28 (9 min) |
+| write hold | 2^9 (1 ms) | 2^9 | 2^9 |
+
+The 70 C holds are those of the settle rows. The 27 and 0 C holds are sized from the strings' time constants (a pair is about 0.59 POhm at 0 C), and the records of `make settle-long` and `make settle-cold` check them only roughly, because the baseline that ngspice gives at 0 C moves with its current tolerance.
 
 ## Results
 
@@ -129,5 +143,5 @@ The original is the first-generation pixel of the doctoral thesis on CMOS-assist
 Every bench is a plain ngspice deck in `benches/`, run by `signoff` at each corner.
 The small-signal benches (chain_ac, chain_noise, chain_psrr, the loop benches) and chain_thd add a resistor across each diode pair for the operating point only, because ngspice cannot settle the string nodes below about 50 C; `doc/failures.md` gives the reason and the values.
 chain_noise adds the junction noise that ngspice leaves out: 2q(If + Ir) for every diode pair and for the settle switches' junctions on the op-amp inputs, from replica junctions at the corner.
-The function bench runs `pixel_config` in d_cosim from a 50 kHz clock with a tenth of its cycle counts (1 ms and 0.5 ms of settle, as in the product), to cut its run time; the logic bench checks the product's counts.
+The function bench runs `pixel_config` in d_cosim from a 50 kHz clock, to cut its run time, and writes holds of 2^4 and 2^5 of its cycles (0.32 and 0.64 ms); the logic bench checks the product at 500 kHz. It and the settle bench start with the strings' wells preset to vref, their level with the switches closed, because charging them from 0 V takes about a minute at 0 C.
 The power figure stops the configuration clock and counts the kit inverters that drive the switches, not the configuration register's own leakage or a clock's switching (about 0.1 to 0.3 uW more).

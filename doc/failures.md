@@ -105,3 +105,17 @@ Magic counts metal4 over a MIM's bottom plate as wiring capacitance, although th
 The top plates are now reached by one 0.34 um metal4 line a row and one spine column, and the bottom plates are joined down the columns and across two rows only, so the two networks cross in few places.
 The extraction then gives 0.17 pF from inn to pad.
 The vref shield moved from metal1 to local interconnect at the same time, which lowered the pad's capacitance to vref from 0.30 to 0.18 pF.
+
+## The channel did not record for seconds after power-up
+
+The first sequencer released the LNA 1 ms after reset and the VGA 0.5 ms later.
+The strings' inner wells start at 0 V and charge through the diodes, and each stage then drifts to its rest offset, so the VGA multiplied the LNA's drift and sat at a rail: the column came within 50 mV of its final level after 0.3 s at 70 C, 28 s at 27 C and more than 60 s at 0 C.
+A settle request and a gain write did the same on a smaller scale, since each erases a stage's rest offset, which returns through the string (about 100 mV for the LNA at 70 C, with a time constant near 50 ms).
+No fixed count suits both 0 and 70 C, so `pixel_config` now keeps both switches closed from reset to the controller's first settle request and takes three hold lengths from the controller: the LNA hold, the rebuild hold that keeps settle_vga high after settle_lna falls, and the write hold.
+With the 70 C holds (2^13 cycles at power-up, 2^16 rebuild, 2^9 write) the settle bench records 0.23 s after power-up, 0.22 s after a request and 0.09 s after a write at the hot corners, and the column never moves further from its final level than the VGA's own offset (0.21 V).
+The time after a write is the VGA's own offset returning, which no hold shortens.
+
+## The function bench read half the gain at fs_hot
+
+At fs_hot the function bench read 120.9 V/V, because the wells were still charging during the tone and held the VGA at its lower rail.
+The bench now presets the wells to vref, their level with the switches closed, and writes short holds through the logic before its writes of 0000 and 1111. It reads 279.8 V/V at fs_hot.
