@@ -72,7 +72,8 @@ def noise_deck():
         name = f"{stage}sw"
         groups["switches"].append(name)
         sources += [f"RJ{name} j{name} 0 1e30", f"VJ{name} j{name} 0 0", f"FJ{name} {node} vref VJ{name} 1"]
-        setup += [f"let r = 2*vt/(is_{stage}*(exp((v({node}) - v(vref))/nvt_{stage}) + 1))", f"set r_{name} = \"$&r\""]
+        # the switch's n+ on the input sits in its p-well at vref, forward-biased when the input is below vref
+        setup += [f"let r = 2*vt/(is_{stage}*(exp((v(vref) - v({node}))/nvt_{stage}) + 1))", f"set r_{name} = \"$&r\""]
     every = [name for names in groups.values() for name in names]
 
     def run(label, silent):
