@@ -16,11 +16,6 @@ XW inn n1 n2 n3 n4 n5 n6 n7 n8 n9 out vref vdd vss aeg_lna_wells
 XI1 settle vss vss vdd vdd settle_b sky130_fd_sc_hd__inv_1
 XI2 settle_b vss vss vdd vdd settle_on sky130_fd_sc_hd__inv_1
 
-* estimated wire loads of the core
-* The pad, its route and C1's bottom plate lie over a vref shield, so the pad sees
-* about 1 fF of substrate and C1's bottom plate 0.2 pF of shield.
+* the pad's own metal and its route to the core, which are not drawn
 CWPAD pad vss 1f
-CWSH pad vref 0.2p
-CWIN inn vref 2f
-CWOUT out vss 10f
 .ends aeg_lna_stage
