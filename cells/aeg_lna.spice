@@ -1,8 +1,5 @@
 * Capacitive-feedback LNA
 .include aeg_lna_wells.spice
-* no corner sets these junction multipliers, so they are nominal
-.param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult=1 sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult=1
-.param sky130_fd_pr__model__parasitic__diode_ps2dn__ajunction_mult=1 sky130_fd_pr__model__parasitic__diode_ps2dn__pjunction_mult=1
 .subckt aeg_lna pad out vref settle vbp vcasn vdd vss
 XST pad out out vref settle vbp vcasn vdd vss aeg_lna_stage
 .ends aeg_lna

@@ -4,6 +4,9 @@
 * Each is the kit diode at its drawn area and perimeter. Magic's own area term (120 aF/um2) stays
 * in the extraction on top, which puts each string well about 4 % high in capacitance; we keep the
 * diode whole because its area part carries a sixth of the well's leakage at 70 C.
+* no corner sets these junction multipliers, so they are nominal
+.param sky130_fd_pr__model__parasitic__diode_pw2dn__ajunction_mult=1 sky130_fd_pr__model__parasitic__diode_pw2dn__pjunction_mult=1
+.param sky130_fd_pr__model__parasitic__diode_ps2dn__ajunction_mult=1 sky130_fd_pr__model__parasitic__diode_ps2dn__pjunction_mult=1
 .subckt aeg_lna_wells inn n1 n2 n3 n4 n5 n6 n7 n8 n9 out vref vdd vss
 
 * string wells to the substrate, one well a node
