@@ -1,7 +1,6 @@
 """LNA core layout (aeg_lna_core) for sky130A, written with gdstk."""
 
 import argparse
-import math
 from pathlib import Path
 
 import gdstk
@@ -87,7 +86,7 @@ class Row:
     A tap column stands at each end and between groups, joined by a tap strip under the row.
     """
 
-    def __init__(self, name, kind, groups, tap):
+    def __init__(self, name, kind, groups, tap, gate_order=None):
         self.name, self.kind, self.groups, self.tap = name, kind, groups, tap
         self.columns, self.gates, self.taps = [], [], []
         x = 0.0
@@ -106,7 +105,7 @@ class Row:
         self.width = x + 0.41
         self.height = max(group["w"] for group in groups)
         self.strip = -0.27 - 0.41
-        self.gate_nets = list(dict.fromkeys(net for _, net, _, _ in self.gates))
+        self.gate_nets = gate_order or list(dict.fromkeys(net for _, net, _, _ in self.gates))
         self.sd_nets = list(dict.fromkeys([net for _, net, _ in self.columns] + [tap]))
         self.gate_y = {net: self.height + 0.95 + index * PITCH for index, net in enumerate(self.gate_nets)}
         self.sd_y = {net: self.strip - 0.75 - index * PITCH for index, net in enumerate(self.sd_nets)}
@@ -173,7 +172,8 @@ def ota_rows():
         cols.append("cs")
         return dict(w=7.5, l=0.5, cols=cols, gates=gates)
 
-    pair_top = Row("pair_top", "p", [pair_row("inp", "inn")], tap="cs")
+    # inn's gate bus lies between the cs and inp buses in both rows, so it sees neither vdd nor open field
+    pair_top = Row("pair_top", "p", [pair_row("inp", "inn")], tap="cs", gate_order=["cs", "inn", "inp"])
     pair_bottom = Row("pair_bottom", "p", [pair_row("inn", "inp")], tap="cs")
     lvt_p = dict(w=15, l=6, cols=["first", "dp", "first"], gates=["inp", "inp"])
     lvt_n = dict(w=15, l=6, cols=["mirror", "dn", "mirror"], gates=["inp", "inp"])
@@ -207,26 +207,24 @@ def row_contacts(cell, x0, x1, y0, y1, metal=True):
     box(cell, M1, mstart - 0.06, yc - 0.145, mstart + (mcount - 1) * 0.36 + 0.23, yc + 0.145)
 
 
-# MIM unit array: C1 units on the pad, C2 in the middle, a ring of dummies on vref
+# MIM unit array: C1 units on the pad, C2 at the top edge inside its own ring of dummies, all on vref
 UNIT = 4.3
 GAP = 1.9
 CAP_PITCH = UNIT + GAP
 INNER_COLS, INNER_ROWS = 11, 19
 EXIT_ROW = 16          # the op-amp input leaves the ring above this row
+C2_AT = (6, INNER_ROWS)
+C2_DUMMIES = [(-2, 0), (-1, 0), (1, 0), (2, 0), (-1, -1), (0, -1), (1, -1), (0, -2)]
 
 
 def unit_roles():
     cols, rows = INNER_COLS + 2, INNER_ROWS + 2
-    centre = ((INNER_COLS - 1) / 2, (INNER_ROWS - 1) / 2)
-    inner = sorted(((i, j) for i in range(INNER_COLS) for j in range(INNER_ROWS)),
-                   key=lambda p: (math.hypot(p[0] - centre[0], p[1] - centre[1]), p))
-    spare = set(inner[200 + 1:])
     roles = {}
     for i in range(cols):
         for j in range(rows):
-            if i in (0, cols - 1) or j in (0, rows - 1) or (i - 1, j - 1) in spare:
+            if i in (0, cols - 1) or j in (0, rows - 1) or (i - C2_AT[0], j - C2_AT[1]) in C2_DUMMIES:
                 roles[i, j] = "dummy"
-            elif (i - 1, j - 1) == (int(centre[0]), int(centre[1])):
+            elif (i, j) == C2_AT:
                 roles[i, j] = "c2"
             else:
                 roles[i, j] = "c1"
@@ -246,10 +244,11 @@ def cap_array(cell, ax, ay):
     roles = unit_roles()
     cols, rows = INNER_COLS + 2, INNER_ROWS + 2
     at = {key: (ax + key[0] * CAP_PITCH, ay + key[1] * CAP_PITCH) for key in roles}
-    spine = INNER_COLS
 
-    # The bottom plates join down the columns and across two rows, the top plates along the rows and
-    # up one column, so metal4 of the input crosses the pad's metal3 only at those few places.
+    # The bottom plates join down the columns and across two rows. The top plates are a metal4 mesh:
+    # one line a row and one in every column gap. Magic sends a wire's fringe to the substrate unless
+    # metal of the same level lies beside it, so every input line has a neighbour, and the dummy ring's
+    # metal4 is closed around the mesh.
     pad_rows = (2, rows - 3)
     for key, role in roles.items():
         x, y = at[key]
@@ -267,16 +266,13 @@ def cap_array(cell, ax, ay):
             cx, cy = x + UNIT / 2, y + UNIT / 2
             for dx in (-0.3, 0.3):
                 cut_square(cell, VIA3, cx + dx, cy)
-            box(cell, M4, x + 0.6, cy - 0.17, x + UNIT - 0.6, cy + 0.17)
-            if right in ("c1", "c2"):
-                box(cell, M4, cx, cy - 0.17, cx + CAP_PITCH, cy + 0.17)
-            if above in ("c1", "c2") and (key[0] == spine or key[1] in (1, rows - 3) and key[0] == cols // 2):
-                box(cell, M4, cx - 0.17, cy, cx + 0.17, cy + CAP_PITCH)
+            reach = x + UNIT + GAP / 2 + 0.17 if role == "c1" else cx + 0.55
+            box(cell, M4, x - GAP / 2 - 0.17, cy - 0.17, reach, cy + 0.17)
         if role == "c2":
-            box(cell, M3, x + UNIT, y + 0.5, x + UNIT + 0.44, y + 1.1)
-            cut_square(cell, VIA2, x + UNIT + 0.25, y + 0.8)
-            box(cell, M2, x + UNIT + 0.065, y + 0.8 - 0.185, x + UNIT + 0.435, y + 0.8 + 0.185)
-            out_drop = (x + UNIT + 0.25, y + 0.8)
+            box(cell, M3, x + UNIT, y + UNIT - 1.1, x + UNIT + 0.44, y + UNIT - 0.5)
+            cut_square(cell, VIA2, x + UNIT + 0.25, y + UNIT - 0.8)
+            box(cell, M2, x + UNIT + 0.065, y + UNIT - 0.8 - 0.185, x + UNIT + 0.435, y + UNIT - 0.8 + 0.185)
+            out_drop = (x + UNIT + 0.25, y + UNIT - 0.8)
         if role == "dummy":
             # both plates on vref, through a strip above the capm down to the shield
             box(cell, M3, x + 0.5, y + UNIT, x + UNIT - 0.5, y + UNIT + 0.45)
@@ -286,18 +282,30 @@ def cap_array(cell, ax, ay):
             cut_square(cell, VIA2, x + UNIT - 1.0, y + UNIT + 0.24)
             stack(cell, x + UNIT - 1.0, y + UNIT + 0.24, LI, M2)
             box(cell, M2, x + UNIT - 1.185, y + UNIT + 0.055, x + UNIT - 0.815, y + UNIT + 0.425)
+            ring_column = key[0] in (0, cols - 1)
+            if ring_column and key[1] < rows - 1 and not (key[0] == cols - 1 and key[1] == EXIT_ROW):
+                box(cell, M4, x, y + UNIT + 0.41, x + UNIT, y + CAP_PITCH)
+            if key[1] in (0, rows - 1) and key[0] < cols - 1:
+                box(cell, M4, x + UNIT, y, x + CAP_PITCH, y + UNIT + 0.41)
 
-    # the input leaves through the ring beside the spine
-    sx, sy = at[(spine, EXIT_ROW)]
-    exit_y = sy + UNIT + (0.41 + GAP) / 2
-    box(cell, M4, sx + UNIT / 2 - 0.17, exit_y - 0.2, sx + UNIT / 2 + 0.17, exit_y + 0.2)
+    # input lines in the column gaps; the one right of C2 stops short of out's drop
+    bottom = at[(1, 1)][1] + UNIT / 2 - 0.17
+    for column in range(cols - 1):
+        gx = at[(column, 0)][0] + UNIT + GAP / 2
+        last = C2_AT[1] - 2 if column == C2_AT[0] else rows - 2
+        box(cell, M4, gx - 0.17, bottom, gx + 0.17, at[(1, last)][1] + UNIT / 2 + 0.17)
+
+    # the input leaves through the ring from the last gap line
+    sx, sy = at[(cols - 2, EXIT_ROW)]
+    exit_x, exit_y = sx + UNIT + GAP / 2, sy + UNIT + (0.41 + GAP) / 2
+    box(cell, M4, exit_x - 0.17, exit_y - 0.2, exit_x + 0.17, exit_y + 0.2)
 
     # pad drop from a bridge between two C1 units near the bottom
     px, py = at[(3, 1)]
     pad_drop = (px + UNIT / 2, py + UNIT + GAP / 2)
     cut_square(cell, VIA2, *pad_drop)
     box(cell, M2, pad_drop[0] - 0.185, pad_drop[1] - 0.185, pad_drop[0] + 0.185, pad_drop[1] + 0.185)
-    return dict(exit=(sx + UNIT / 2, exit_y), pad=pad_drop, out=out_drop)
+    return dict(exit=(exit_x, exit_y), pad=pad_drop, out=out_drop, right=ax + (cols - 1) * CAP_PITCH + UNIT)
 
 
 def compensation(cell, cx, cy, size=56.0):
@@ -383,9 +391,10 @@ def switch(cell, sx, sy):
                          gdstk.rectangle((sx + 1.1, sy + 1.1), (sx + dw - 1.1, sy + dh - 1.1)), "not")
     for polygon in ring:
         cell.add(gdstk.Polygon(polygon.points, layer=NWELL[0], datatype=NWELL[1]))
-    box(cell, TAP, sx + 0.5, sy - 0.1, sx + dw - 0.5, sy + 0.31)
-    box(cell, NSDM, sx + 0.365, sy - 0.235, sx + dw - 0.365, sy + 0.445)
-    row_contacts(cell, sx + 0.5, sx + dw - 0.5, sy - 0.1, sy + 0.31)
+    # the ring's tap is on top, so the shield can pass under the ring's lower side
+    box(cell, TAP, sx + 0.5, sy + dh - 0.31, sx + dw - 0.5, sy + dh + 0.1)
+    box(cell, NSDM, sx + 0.365, sy + dh - 0.445, sx + dw - 0.365, sy + dh + 0.235)
+    row_contacts(cell, sx + 0.5, sx + dw - 0.5, sy + dh - 0.31, sy + dh + 0.1)
     ix, iy = sx + 1.85, sy + 1.85
     box(cell, HVI, ix, iy, ix + 3.0, iy + 1.6)
     dx, dy = ix + 0.3, iy + 0.3
@@ -403,7 +412,7 @@ def switch(cell, sx, sy):
     contact_column(cell, tx + 0.205, dy, dy + 0.42, dy, pad=0.12)
     opening = (dw - 2.2, dh - 2.2)
     return dict(source=(dx + 0.145, dy + 0.21), drain=(dx + 1.435, dy + 0.21), gate=(gate_x, dy + 0.42 + 0.45),
-                body=(tx + 0.205, dy + 0.21), ring=(sx + dw / 2, sy + 0.105), ring_right=sx + dw - 0.5,
+                body=(tx + 0.205, dy + 0.21), ring=(sx + dw / 2, sy + dh - 0.105), ring_right=sx + dw - 0.5,
                 dnwell=(dw, dh), pwell=opening)
 
 
@@ -444,6 +453,9 @@ def build():
                 reach[net].append(y)
         if well:
             x0, y0, x1, y1 = row.well(rows_x, oy)
+            if row.name == "pair_top":
+                # the pair's well reaches past the gate buses, under the input's gate contacts and bus
+                y1 = oy + row.top + 1.0
             old = wells.get(well, (x0, y0, x1, y1))
             wells[well] = (min(x0, old[0]), min(y0, old[1]), max(x1, old[2]), max(y1, old[3]))
     for x0, y0, x1, y1 in wells.values():
@@ -466,9 +478,18 @@ def build():
     cut_square(top, VIA3, trunk_x("inn"), exit_y)
     reach["inn"].append(exit_y)
 
+    # vref lines beside the input's exit and trunk, tied to the ring's metal4
+    guards = (trunk_x("inn") - PITCH, trunk_x(""))
+    for y in (exit_y - 0.8, exit_y + 0.8):
+        box(top, M4, caps["right"] - 0.5, y - 0.2, guards[1] + 0.4, y + 0.2)
+        for x in guards:
+            stack(top, x, y, M3, M4)
+
     # vref shield on local interconnect, under the array and the input's route to the op-amp
     box(top, LI, ax - 1.0, ay - 3.6, array_right + 1.0, 1.0)
     box(top, LI, array_right, exit_y - 1.0, trunk_x("inn") + 0.6, exit_y + 1.0)
+    box(top, LI, -6.5, 0.0, 0.3, 6.3)
+    box(top, LI, array_right + 1.0, 0.0, 5.5, 4.2)
 
     # pad terminal below the ring
     px, py = caps["pad"]
@@ -492,6 +513,10 @@ def build():
     box(top, M2, trunk_x("inn") - 0.2, sy - 0.2, sx + 0.16, sy + 0.2)
     cut_square(top, VIA2, trunk_x("inn"), sy)
     reach["inn"].append(sy)
+    for y in (sy - 1.0, sy + 1.0):
+        box(top, M1, string_x + 0.3, y - 0.15, -0.3, y + 0.15)
+        for x in (string_x + 0.6, -3.5, -0.6):
+            stack(top, x, y, LI, M1)
 
     # out: C2's bottom plate, the string's last node and the switch drain, along the array's top
     ox, oy = caps["out"]
@@ -526,6 +551,8 @@ def build():
             if net in PORT_TRUNKS:
                 label(top, M3, net, x, (min(levels) + max(levels)) / 2)
     box(top, LI, array_right + 1.0, min(reach["inn"]) - 1.0, rows_x - 0.5, 1.3)
+    for x in guards:
+        box(top, M3, x - BUS / 2, min(reach["inn"]) - 1.0, x + BUS / 2, max(reach["inn"]) + 0.5)
     return library, top, sw
 
 
