@@ -119,3 +119,22 @@ The time after a write is the VGA's own offset returning, which no hold shortens
 
 At fs_hot the function bench read 120.9 V/V, because the wells were still charging during the tone and held the VGA at its lower rail.
 The bench now presets the wells to vref, their level with the switches closed, and writes short holds through the logic before its writes of 0000 and 1111. It reads 279.8 V/V at fs_hot.
+
+## LNA core layout: Miller coupling of out onto the pad
+
+With the core's first extraction in the chain, the gain at tt fell from 255 to 217.5 V/V (chain_ac).
+C2 sat in the middle of C1's array, so its bottom plate on out lay beside C1's plates on the pad, and out's metal2 left the array under a whole column of them: Magic gave 5.34 fF from out to pad.
+The LNA output swings 200 times the pad, inverted, so that coupling loaded the pad like a 1.07 pF capacitor and divided the electrode's signal by 13 % more.
+C2 now sits at the top edge of the array with the eight dummy units around it, and out leaves on metal2 through the gap beside it and the dummy ring, so it passes no C1 plate.
+The extraction gives 0.0015 fF from out to pad, and chain_ac reads 245.3 V/V at tt.
+
+## LNA core layout: the input's coupling to the substrate and to vdd
+
+The same extraction gave 7.84 fF from inn to vss and 1.64 fF from inn to vdd, and chain_psrr at fs_hot read 33.6 dB of vss rejection and 45.9 dB of vdd rejection.
+Magic sends the fringe field of a wire's edge to the substrate even over a wide shield, unless metal of the same level lies within its 8 um halo on that side, so a shield below is not enough.
+Splitting inn into labelled pieces showed where the coupling sat: 3.6 fF under the upper input pair's gate bus, which ran outside the pair's n-well next to the cascode's vdd bus, 2.9 fF at the top-plate spine of the array, which had no neighbour on its left, and 1 fF under the input's route from the string and switch, which crossed the switch's vdd ring.
+The top plates are now a metal4 mesh, with a line in every row and every column gap and the dummy ring's metal4 closed around it.
+The input's exit and trunk run between vref lines, the upper pair's inn bus lies between its cs and inp buses over the pair's well, which now reaches 1 um past the gate buses, and the local interconnect shield continues under the route to the string and switch.
+The switch's ring tap moved to the top of the ring, so the shield passes under the ring's lower side.
+The extraction now gives 1.23 fF from inn to vss, of which about 0.2 fF is the end well of the string, and 0.105 fF from inn to vdd.
+chain_psrr at fs_hot reads 37.4 dB of vss rejection and 50.5 dB of vdd rejection.
