@@ -45,6 +45,13 @@ def pair_nodes(stage, places=PIXEL):
     return list(zip(nodes[:-1], nodes[1:]))
 
 
+def replica_nodes(places=PIXEL):
+    """(a, b) of each pair of the LNA's replica string, from its coupling node to vref."""
+    core = places["lna"][0]
+    nodes = [f"{core}.replica"] + [f"{core}.r{index}" for index in range(1, pairs("lna"))] + ["vref"]
+    return list(zip(nodes[:-1], nodes[1:]))
+
+
 def helpers(places):
     lines = ["* Operating-point helpers across each diode pair", BANNER,
              "* Below about 50 C a pair conducts under 1e-13 S beside the devices' 50 Ohm body networks,",
@@ -56,17 +63,28 @@ def helpers(places):
     for stage in STAGES:
         for index, (a, b) in enumerate(pair_nodes(stage, places), 1):
             lines.append(f"RH{stage.upper()}{index} {a} {b} {{rhelp}} tce=9 ac=1e30 noisy=0")
+    for index, (a, b) in enumerate(replica_nodes(places), 1):
+        lines.append(f"RHREP{index} {a} {b} {{rhelp}} tce=9 ac=1e30 noisy=0")
     return "\n".join(lines) + "\n"
 
 
 def noise_deck():
-    sources, setup, groups = [], [], {"lna_string": [], "vga_string": [], "switches": []}
+    sources, setup, groups = [], [], {"lna_string": [], "vga_string": [], "switches": [], "replica": []}
     for stage in STAGES:
         for index, (a, b) in enumerate(pair_nodes(stage), 1):
             name = f"{stage}{index}"
             groups[f"{stage}_string"].append(name)
             sources += [f"RJ{name} j{name} 0 1e30", f"VJ{name} j{name} 0 0", f"FJ{name} {a} {b} VJ{name} 1"]
             setup += [f"let r = 2*vt/(2*is_p*(cosh((v({a}) - v({b}))/nvt_p) + 1))", f"set r_{name} = \"$&r\""]
+    for index, (a, b) in enumerate(replica_nodes(), 1):
+        name = f"rep{index}"
+        groups["replica"].append(name)
+        sources += [f"RJ{name} j{name} 0 1e30", f"VJ{name} j{name} 0 0", f"FJ{name} {a} {b} VJ{name} 1"]
+        setup += [f"let r = 2*vt/(2*is_p*(cosh((v({a}) - v({b}))/nvt_p) + 1))", f"set r_{name} = \"$&r\""]
+    node = f"{PIXEL['lna'][0]}.inp"
+    groups["replica"].append("repsw")
+    sources += [f"RJrepsw jrepsw 0 1e30", f"VJrepsw jrepsw 0 0", f"FJrepsw {node} vref VJrepsw 1"]
+    setup += [f"let r = 2*vt/(is_lna*(exp((v(vref) - v({node}))/nvt_lna) + 1))", f"set r_repsw = \"$&r\""]
     for stage in STAGES:
         node = f"{PIXEL[stage][0]}.inn"
         name = f"{stage}sw"

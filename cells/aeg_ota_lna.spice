@@ -1,5 +1,5 @@
 * OTA_L: two-stage op-amp of the LNA
-.subckt aeg_ota_lna inp inn out vbp vcasn vdd vss
+.subckt aeg_ota_lna inp inn out vbp vcasn vcasp vdd vss
 
 * tail: eight bias units under a cascode
 * The units are repeated w=2 devices, since one w=16 pfet at the same gate carries only 0.56 of
@@ -29,12 +29,14 @@ XMinn2 dn inn cs cs sky130_fd_pr__pfet_01v8 w=75 l=0.5 nf=1 ad=21.75 as=21.75 pd
 XMinn3 dn inn cs cs sky130_fd_pr__pfet_01v8 w=75 l=0.5 nf=1 ad=21.75 as=21.75 pd=150.6 ps=150.6 $ as XMinp1
 XMinn4 dn inn cs cs sky130_fd_pr__pfet_01v8 w=75 l=0.5 nf=1 ad=21.75 as=21.75 pd=150.6 ps=150.6 $ as XMinp1
 
-* pfet cascodes, gates on inp (vref), bodies on cs
+* pfet cascodes, gates on vcasp (vref), bodies on cs
+* The gates stay off inp, which the replica network drives. Their capacitance to first and mirror,
+* which follow vss, brought vss rejection at fs_hot down to 21 dB with a replica on inp.
 * They keep the pair's drains off the nfet side, which follows vss. The inn device's drain then
 * moves 3e-3 of vss at tt and 6e-3 at ff_hot, and the op-amp's whole vss path equals about
 * 0.3 fF from vss into inn.
-XMpcp first inp dp cs sky130_fd_pr__pfet_01v8_lvt w=60 l=6 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 17 nA/um between the L=4 and L=8 rows (pfet_01v8_lvt tt 27C sweep): gm/ID 16, gm/gds 220 to 480; lvt so the pair keeps 0.17 V at ss_cold
-XMpcn mirror inp dn cs sky130_fd_pr__pfet_01v8_lvt w=60 l=6 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ as XMpcp
+XMpcp first vcasp dp cs sky130_fd_pr__pfet_01v8_lvt w=60 l=6 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 17 nA/um between the L=4 and L=8 rows (pfet_01v8_lvt tt 27C sweep): gm/ID 16, gm/gds 220 to 480; lvt so the pair keeps 0.17 V at ss_cold
+XMpcn mirror vcasp dn cs sky130_fd_pr__pfet_01v8_lvt w=60 l=6 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ as XMpcp
 
 * nfet cascodes
 XMncp first vcasn sp vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=1 ad=17.4 as=17.4 pd=120.6 ps=120.6 $ 17 nA/um at L=1 (tt 27C table): gm/ID 24.5, Vgs 0.47 V; wide so the mirror keeps 0.09 V at vcasn 0.62 V and ss_cold

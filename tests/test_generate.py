@@ -14,7 +14,7 @@ import generate  # noqa: E402
 @pytest.mark.parametrize("name", ["dc_helpers.spice", "loop_helpers.spice"])
 def test_every_helper_is_silent_and_out_of_ac(name):
     lines = [line for line in (ROOT / "benches" / name).read_text().split("\n") if line.startswith("RH")]
-    assert len(lines) == sum(generate.pairs(stage) for stage in generate.STAGES)
+    assert len(lines) == sum(generate.pairs(stage) for stage in generate.STAGES) + len(generate.replica_nodes())
     for line in lines:
         assert "ac=1e30" in line.split() and "noisy=0" in line.split(), line
 
@@ -26,12 +26,16 @@ def test_pairs_follow_the_string_cells():
         nodes = generate.pair_nodes(stage)
         assert nodes[0][0].endswith(".inn") and nodes[-1][1] == generate.PIXEL[stage][1]
         assert all(first[1] == second[0] for first, second in zip(nodes, nodes[1:]))
+    replica = generate.replica_nodes()
+    assert len(replica) == generate.pairs("lna") and replica[0][0].endswith(".replica") and replica[-1][1] == "vref"
+    assert all(first[1] == second[0] for first, second in zip(replica, replica[1:]))
 
 
 def test_noise_deck_injects_across_every_pair_and_switch():
     deck = (ROOT / "benches" / "chain_noise.sp").read_text()
     injected = re.findall(r"(?m)^FJ(\w+) ", deck)
-    assert len(injected) == sum(generate.pairs(stage) for stage in generate.STAGES) + len(generate.STAGES)
+    # every string pair, the replica's pairs, and the settle switches on inn and inp
+    assert len(injected) == sum(generate.pairs(stage) for stage in generate.STAGES) + len(generate.replica_nodes()) + len(generate.STAGES) + 1
 
 
 def test_generated_files_are_current():
