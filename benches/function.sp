@@ -18,6 +18,9 @@ VS src bath sin(0 1m 1k 3m)
 .ic v(xpix.xl.xst.n1)={vref} v(xpix.xl.xst.n2)={vref} v(xpix.xl.xst.n3)={vref}
 .ic v(xpix.xl.xst.n4)={vref} v(xpix.xl.xst.n5)={vref} v(xpix.xl.xst.n6)={vref}
 .ic v(xpix.xl.xst.n7)={vref} v(xpix.xl.xst.n8)={vref} v(xpix.xl.xst.n9)={vref}
+.ic v(xpix.xl.xst.replica)={vref} v(xpix.xl.xst.r1)={vref} v(xpix.xl.xst.r2)={vref} v(xpix.xl.xst.r3)={vref}
+.ic v(xpix.xl.xst.r4)={vref} v(xpix.xl.xst.r5)={vref} v(xpix.xl.xst.r6)={vref}
+.ic v(xpix.xl.xst.r7)={vref} v(xpix.xl.xst.r8)={vref} v(xpix.xl.xst.r9)={vref}
 .ic v(xpix.xv.xcore.inn)={vref}
 .ic v(xpix.xv.xcore.xs.n1)={vref} v(xpix.xv.xcore.xs.n2)={vref} v(xpix.xv.xcore.xs.n3)={vref}
 .ic v(xpix.xv.xcore.xs.n4)={vref} v(xpix.xv.xcore.xs.n5)={vref} v(xpix.xv.xcore.xs.n6)={vref}

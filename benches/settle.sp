@@ -33,6 +33,9 @@
 .ic v(xpix.xl.xst.n1)={well_start} v(xpix.xl.xst.n2)={well_start} v(xpix.xl.xst.n3)={well_start}
 .ic v(xpix.xl.xst.n4)={well_start} v(xpix.xl.xst.n5)={well_start} v(xpix.xl.xst.n6)={well_start}
 .ic v(xpix.xl.xst.n7)={well_start} v(xpix.xl.xst.n8)={well_start} v(xpix.xl.xst.n9)={well_start}
+.ic v(xpix.xl.xst.replica)={well_start} v(xpix.xl.xst.r1)={well_start} v(xpix.xl.xst.r2)={well_start} v(xpix.xl.xst.r3)={well_start}
+.ic v(xpix.xl.xst.r4)={well_start} v(xpix.xl.xst.r5)={well_start} v(xpix.xl.xst.r6)={well_start}
+.ic v(xpix.xl.xst.r7)={well_start} v(xpix.xl.xst.r8)={well_start} v(xpix.xl.xst.r9)={well_start}
 .ic v(xpix.xv.xcore.inn)={well_start}
 .ic v(xpix.xv.xcore.xs.n1)={well_start} v(xpix.xv.xcore.xs.n2)={well_start} v(xpix.xv.xcore.xs.n3)={well_start}
 .ic v(xpix.xv.xcore.xs.n4)={well_start} v(xpix.xv.xcore.xs.n5)={well_start} v(xpix.xv.xcore.xs.n6)={well_start}
