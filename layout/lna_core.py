@@ -175,8 +175,8 @@ def ota_rows():
     # inn's gate bus lies between the cs and inp buses in both rows, so it sees neither vdd nor open field
     pair_top = Row("pair_top", "p", [pair_row("inp", "inn")], tap="cs", gate_order=["cs", "inn", "inp"])
     pair_bottom = Row("pair_bottom", "p", [pair_row("inn", "inp")], tap="cs")
-    lvt_p = dict(w=15, l=6, cols=["first", "dp", "first"], gates=["inp", "inp"])
-    lvt_n = dict(w=15, l=6, cols=["mirror", "dn", "mirror"], gates=["inp", "inp"])
+    lvt_p = dict(w=15, l=6, cols=["first", "dp", "first"], gates=["vref", "vref"])
+    lvt_n = dict(w=15, l=6, cols=["mirror", "dn", "mirror"], gates=["vref", "vref"])
     folded = Row("folded", "plvt", [dict(lvt_p), dict(lvt_n), dict(lvt_n), dict(lvt_p)], tap="cs")
     nc_p = dict(w=15, l=1, cols=["first", "sp", "first"], gates=["vcasn", "vcasn"])
     nc_n = dict(w=15, l=1, cols=["mirror", "sn", "mirror"], gates=["vcasn", "vcasn"])
@@ -321,8 +321,25 @@ def compensation(cell, cx, cy, size=56.0):
     return cx - 0.44
 
 
+# replica array: XCR's units on one vref plate with an inp plane over them
+REPLICA_PITCH = 5.5
+
+
+def replica_array(cell, units):
+    """Units at the given lower left corners: the vref plate and the inp plane are their cells joined."""
+    margin = (REPLICA_PITCH - UNIT) / 2
+    for x, y in units:
+        box(cell, CAPM, x, y, x + UNIT, y + UNIT)
+        box(cell, M3, x - margin, y - margin, x + UNIT + margin, y + UNIT + margin)
+        box(cell, M4, x - margin, y - margin, x + UNIT + margin, y + UNIT + margin)
+        via3_grid(cell, x, y, UNIT, 0.85)
+
+
 # diode string: one floating n-well a node, in a row
 WELL_PITCH = 2.2
+REPLICA_STEP = 4.4
+REPLICA_ROUTE = 11.15
+REPLICA_X, REPLICA_Y = 52.0, -45.0
 
 
 def string(cell, x0, y0, nodes=11):
@@ -416,8 +433,8 @@ def switch(cell, sx, sy):
                 dnwell=(dw, dh), pwell=opening)
 
 
-TRUNKS = ["inn", "", "inp", "cs", "dp", "dn", "vbp", "tail", "vdd", "first", "mirror", "vcasn", "sp", "sn", "sp1", "sn1", "amp", "vss"]
-PORT_TRUNKS = ["inn", "", "inp", "vbp", "vdd", "vcasn", "amp", "vss"]
+TRUNKS = ["inn", "vref", "inp", "cs", "dp", "dn", "vbp", "tail", "vdd", "first", "mirror", "vcasn", "sp", "sn", "sp1", "sn1", "amp", "vss"]
+PORT_TRUNKS = ["inn", "vref", "inp", "vbp", "vdd", "vcasn", "amp", "vss"]
 
 
 def trunk_x(net):
@@ -443,6 +460,10 @@ def build():
     wells = {}
     for row, well, oy in placed:
         buses = row.draw(top, rows_x, oy)
+        if row.name == "pair_top":
+            inp_bus = (rows_x + row.width + 0.2, buses["inp"][0])
+        if row.name == "tail":
+            vdd_bus = (rows_x + row.width + 0.2, buses["vdd"][0])
         for net, levels in buses.items():
             for y in levels:
                 right = rows_x + row.width + 0.2
@@ -479,7 +500,7 @@ def build():
     reach["inn"].append(exit_y)
 
     # vref lines beside the input's exit and trunk, tied to the ring's metal4
-    guards = (trunk_x("inn") - PITCH, trunk_x(""))
+    guards = (trunk_x("inn") - PITCH, trunk_x("vref"))
     for y in (exit_y - 0.8, exit_y + 0.8):
         box(top, M4, caps["right"] - 0.5, y - 0.2, guards[1] + 0.4, y + 0.2)
         for x in guards:
@@ -539,9 +560,88 @@ def build():
     reach["vdd"].append(ring_y)
     bx, by = sw["body"]
     stack(top, bx, by, M1, M3)
-    box(top, M3, bx - 0.2, 0.8, bx + 0.2, by)
+    box(top, M3, bx - 0.2, 0.8, bx + 0.2, REPLICA_ROUTE - 0.8)
     stack(top, bx, 0.8, LI, M3)
     label(top, M3, "vref", bx, 2.0)
+
+    # replica string above the main one
+    replica_y = string_y + REPLICA_STEP
+    replica_nodes = string(top, string_x, replica_y)
+    label(top, M1, "replica", *replica_nodes[0])
+    for k in range(1, 10):
+        label(top, M1, f"r{k}", *replica_nodes[k])
+    box(top, M1, end - 1.3, replica_y + 1.09, end - 0.065, replica_y + 1.32)
+
+    # vref lines below, between and above the strings, joined at the out end
+    for y in (string_y - 0.3, string_y + 3.3, replica_y + 3.3):
+        box(top, M1, end - 1.6, y - 0.15, string_x - 0.2, y + 0.15)
+    box(top, M1, end - 1.6, string_y - 0.45, end - 1.3, replica_y + 3.45)
+    box(top, M1, string_x - 0.2, string_y - 0.45, -5.8, string_y - 0.15)
+    stack(top, -6.0, string_y - 0.3, LI, M1)
+
+    # XCX beside the replica's end, its bottom plate on the replica node
+    xcx_x, xcx_y = -5.8, REPLICA_ROUTE - UNIT / 2
+    box(top, CAPM, xcx_x, xcx_y, xcx_x + UNIT, xcx_y + UNIT)
+    box(top, M3, xcx_x - 0.8, replica_y + 0.86, xcx_x + UNIT + 0.14, xcx_y + UNIT + 0.14)
+    for dx in (-0.3, 0.3):
+        cut_square(top, VIA3, xcx_x + UNIT / 2 + dx, REPLICA_ROUTE)
+    box(top, M1, string_x - 0.355, replica_y + 1.085, -6.14, replica_y + 1.315)
+    stack(top, -6.3, replica_y + 1.2, M1, M3)
+
+    # XCR array right of the op-amp's upper rows, with the second switch among its units
+    units = [(REPLICA_X + i * REPLICA_PITCH, REPLICA_Y + j * REPLICA_PITCH) for j in range(5) for i in range(8)]
+    units += [(REPLICA_X + i * REPLICA_PITCH, REPLICA_Y + 5 * REPLICA_PITCH) for i in range(2, 8)]
+    units += [(REPLICA_X + i * REPLICA_PITCH, REPLICA_Y + j * REPLICA_PITCH) for j in (6, 7) for i in range(4, 8)]
+    units += [(REPLICA_X + i * REPLICA_PITCH, REPLICA_Y + 8 * REPLICA_PITCH) for i in range(2, 6)]
+    replica_array(top, units)
+    plate_top = REPLICA_Y + 8 * REPLICA_PITCH + UNIT + 0.6
+    riser = REPLICA_X + 2 * REPLICA_PITCH
+
+    # inp from the XCX top plate along the top, down into the array's plane, over a vref plate
+    # the plate keeps 1.34 um from XCX's capm (capm.11)
+    box(top, M3, 0.0, REPLICA_ROUTE - 1.15, riser + 1.4, REPLICA_ROUTE + 1.15)
+    box(top, M3, riser - 1.0, plate_top - 0.6, riser + 1.4, REPLICA_ROUTE)
+    box(top, M4, xcx_x + UNIT / 2 - 0.55, REPLICA_ROUTE - 0.2, riser + 0.4, REPLICA_ROUTE + 0.2)
+    box(top, M4, riser, plate_top - 0.4, riser + 0.4, REPLICA_ROUTE + 0.2)
+    box(top, M4, -0.6, REPLICA_ROUTE - 1.0, riser - 0.4, REPLICA_ROUTE - 0.6)
+    box(top, M4, -0.6, REPLICA_ROUTE + 0.6, riser + 1.2, REPLICA_ROUTE + 1.0)
+    box(top, M4, riser - 0.8, plate_top + 0.4, riser - 0.4, REPLICA_ROUTE - 0.6)
+    box(top, M4, riser + 0.8, plate_top + 0.4, riser + 1.2, REPLICA_ROUTE + 1.0)
+    for x in range(1, int(riser), 8):
+        for y in (REPLICA_ROUTE - 0.8, REPLICA_ROUTE + 0.8):
+            cut_square(top, VIA3, x, y)
+    for y in (plate_top + 1.0, REPLICA_ROUTE - 2.0):
+        for x in (riser - 0.6, riser + 1.0):
+            cut_square(top, VIA3, x, y)
+
+    # inp from the array's plane to the upper pair's inp bus
+    px, py = inp_bus
+    stack(top, px - 0.7, py, M2, M4)
+    box(top, M4, px - 0.95, REPLICA_Y + 4 * REPLICA_PITCH + UNIT, REPLICA_X - 0.2, py + 0.2)
+
+    # second switch: inp to vref, ring to the tail row's vdd bus, gate to on
+    swr = switch(top, REPLICA_X + 14.0, REPLICA_Y + 37.0)
+    rx, ry = swr["source"]
+    stack(top, rx, ry, M1, M4)
+    box(top, M4, rx - 0.25, ry - 0.2, REPLICA_X + 4 * REPLICA_PITCH - 0.3, ry + 0.2)
+    (dx, dy), (bx, by) = swr["drain"], swr["body"]
+    box(top, M1, dx, dy - 0.115, bx, dy + 0.115)
+    stack(top, bx, by, M1, M3)
+    box(top, M3, bx - 0.2, by - 0.2, REPLICA_X + 4 * REPLICA_PITCH - 0.3, by + 0.2)
+    ring_x, ring_y = REPLICA_X + 14.8, swr["ring"][1]
+    via_on_bus(top, ring_x, ring_y)
+    vx, vy = vdd_bus
+    box(top, M2, vx - 0.4, vy - 0.2, vx + 0.85, vy + 0.2)
+    box(top, M2, vx + 0.45, vy - 0.2, vx + 0.85, ring_y + 0.2)
+    box(top, M2, vx + 0.45, ring_y - 0.2, ring_x + 0.2, ring_y + 0.2)
+    gx, gy = sw["gate"]
+    hx, hy = swr["gate"]
+    on_y = REPLICA_ROUTE - 1.65
+    via_on_bus(top, gx, gy)
+    via_on_bus(top, hx, hy)
+    box(top, M2, gx - 0.2, gy - 0.2, gx + 0.2, on_y + 0.2)
+    box(top, M2, gx - 0.2, on_y - 0.2, hx + 0.2, on_y + 0.2)
+    box(top, M2, hx - 0.2, hy - 0.2, hx + 0.2, on_y + 0.2)
 
     # trunks, with the shield under the op-amp input's part of the channel
     for net, levels in reach.items():
@@ -553,6 +653,7 @@ def build():
     box(top, LI, array_right + 1.0, min(reach["inn"]) - 1.0, rows_x - 0.5, 1.3)
     for x in guards:
         box(top, M3, x - BUS / 2, min(reach["inn"]) - 1.0, x + BUS / 2, max(reach["inn"]) + 0.5)
+    box(top, M3, guards[1] - BUS / 2, min(reach["vref"]) - 0.3, guards[1] + BUS / 2, min(reach["inn"]) - 1.0)
     return library, top, sw
 
 
