@@ -330,7 +330,8 @@ def replica_array(cell, units):
     margin = (REPLICA_PITCH - UNIT) / 2
     for x, y in units:
         box(cell, CAPM, x, y, x + UNIT, y + UNIT)
-        box(cell, M3, x - margin, y - margin, x + UNIT + margin, y + UNIT + margin)
+        # the plate reaches 1 um past the plane, for the plane's edge fringe
+        box(cell, M3, x - margin - 1.0, y - margin - 1.0, x + UNIT + margin + 1.0, y + UNIT + margin + 1.0)
         box(cell, M4, x - margin, y - margin, x + UNIT + margin, y + UNIT + margin)
         via3_grid(cell, x, y, UNIT, 0.85)
 
@@ -482,6 +483,12 @@ def build():
     for x0, y0, x1, y1 in wells.values():
         box(top, NWELL, x0, y0, x1, y1)
 
+    # vref line between the upper pair's inp bus and the cascode row's vdd bus
+    pair_top_y = next(oy + row.top for row, _, oy in placed if row.name == "pair_top")
+    guard_y = pair_top_y + 0.4
+    box(top, M2, trunk_x("vref") - 0.2, guard_y - 0.15, inp_bus[0], guard_y + 0.15)
+    cut_square(top, VIA2, trunk_x("vref"), guard_y)
+
     # compensation capacitor, its top plate to the op-amp output
     amp_y = cc_y + 1.0
     compensation(top, cc_x, cc_y)
@@ -573,9 +580,9 @@ def build():
     box(top, M1, end - 1.3, replica_y + 1.09, end - 0.065, replica_y + 1.32)
 
     # vref lines below, between and above the strings, joined at the out end
-    for y in (string_y - 0.3, string_y + 3.3, replica_y + 3.3):
-        box(top, M1, end - 1.6, y - 0.15, string_x - 0.2, y + 0.15)
-    box(top, M1, end - 1.6, string_y - 0.45, end - 1.3, replica_y + 3.45)
+    for y0, y1 in ((string_y - 0.45, string_y - 0.15), (string_y + 2.56, replica_y - 0.15), (replica_y + 2.56, replica_y + 2.86)):
+        box(top, M1, end - 1.6, y0, string_x - 0.2, y1)
+    box(top, M1, end - 1.6, string_y - 0.45, end - 1.3, replica_y + 2.86)
     box(top, M1, string_x - 0.2, string_y - 0.45, -5.8, string_y - 0.15)
     stack(top, -6.0, string_y - 0.3, LI, M1)
 
@@ -616,8 +623,9 @@ def build():
 
     # inp from the array's plane to the upper pair's inp bus
     px, py = inp_bus
-    stack(top, px - 0.7, py, M2, M4)
-    box(top, M4, px - 0.95, REPLICA_Y + 4 * REPLICA_PITCH + UNIT, REPLICA_X - 0.2, py + 0.2)
+    stack(top, px - 2.0, py, M2, M4)
+    box(top, M4, px - 2.25, py - 0.2, REPLICA_X - 0.2, py + 0.2)
+    box(top, M4, px + 0.2, REPLICA_Y + 4 * REPLICA_PITCH + UNIT, REPLICA_X - 0.2, py + 0.2)
 
     # second switch: inp to vref, ring to the tail row's vdd bus, gate to on
     swr = switch(top, REPLICA_X + 14.0, REPLICA_Y + 37.0)
@@ -627,7 +635,7 @@ def build():
     (dx, dy), (bx, by) = swr["drain"], swr["body"]
     box(top, M1, dx, dy - 0.115, bx, dy + 0.115)
     stack(top, bx, by, M1, M3)
-    box(top, M3, bx - 0.2, by - 0.2, REPLICA_X + 4 * REPLICA_PITCH - 0.3, by + 0.2)
+    box(top, M3, bx - 0.2, by - 0.6, REPLICA_X + 4 * REPLICA_PITCH - 0.3, by + 0.6)
     ring_x, ring_y = REPLICA_X + 14.8, swr["ring"][1]
     via_on_bus(top, ring_x, ring_y)
     vx, vy = vdd_bus
