@@ -138,3 +138,24 @@ The input's exit and trunk run between vref lines, the upper pair's inn bus lies
 The switch's ring tap moved to the top of the ring, so the shield passes under the ring's lower side.
 The extraction now gives 1.23 fF from inn to vss, of which about 0.2 fF is the end well of the string, and 0.105 fF from inn to vdd.
 chain_psrr at fs_hot reads 37.4 dB of vss rejection and 50.5 dB of vdd rejection.
+
+## The LNA settle switch's off channel at sf and 70 C
+
+With the five locked corners, chain_ac gave a lower band edge of 5.23 Hz at sf_hot against 5 Hz, while every other hot corner stayed near 3 Hz.
+The LNA rested only 36 mV above vref there instead of about 100 mV, because the thick-oxide switch across C2 (w = 0.42, l = 0.5) still conducted about 0.9 pS with its gate at 0 V, a second pseudo-resistor beside the 1.5 TOhm string.
+The kit's thick-oxide nfet has its lowest threshold at sf, and its off current falls steeply with length.
+At l = 2 the band edge came to 3.11 Hz, but the LNA loop with the switch closed (about 90 kOhm) kept only 52.8 degrees at fs_hot.
+At l = 1 it is 3.14 Hz at sf_hot with 63.2 degrees (chain_ac and lna_loop, schematic), so the switch is now l = 1.
+The channel still conducts more when little voltage sits across it: the lower band edge at 70 C rests on the LNA's own rest offset of about 90 to 115 mV, and it is higher during the rebuild after a settle request.
+
+## vss rejection at fs_hot
+
+The schematic first gave 39.84 dB at fs_hot.
+Moving the input node's estimated 2 fF from the substrate to the vref shield, where the drawn route lies, gave 41.76 dB, and the string-only bench `string_vss` puts 7.5 fF of equivalent vss coupling on the input at fs_hot from the hot wells alone (3.9 fF at tt).
+Its end well on the input alone is worth 3 dB, and halving every well's perimeter would give the same, which a minimum pfet diode in a minimum well cannot reach.
+The drawn core's extraction then added its own couplings (see the two layout notes above), and the margin was gone.
+The op-amp's + input is now fed from a replica of the string's well network: a copy of the string from vref, coupled onto the + input by one 40 fF unit, with 58 units (2.3 pF) from the + input to vref.
+The copy puts the wells' vss current on the + input as common mode, and at twice the input node's own 1.16 pF it cancels half of the coupling while adding a quarter of the string's noise power.
+A direct connection of the copy to the + input held both inputs 44 mV below vref at fs_hot through its leakage drop, which forward-biased the settle switches' junctions and raised the noise to 53 to 68 uVrms, hence the coupling unit.
+The pfet cascodes' gates moved from the + input to their own node on vref, because their capacitance to nodes that follow vss brought the rejection down to 21 dB once the + input was no longer held hard.
+On the schematic the replica gives 45.9 dB at fs_hot, with 41.2 uVrms of noise (chain_psrr and chain_noise, no wire loads).
