@@ -397,6 +397,15 @@ def string(cell, x0, y0, nodes=11):
         if k > 0:
             b(M1, c - WELL_PITCH + 0.595, 1.93, c + 0.355, 2.16)
         points[k] = (x0 - c - 0.21, y0 + 1.2)
+
+    # vref between the wells: local interconnect under the jumpers, tied to the vref lines above and
+    # below the string, and a metal1 stub between the jumpers
+    for k in range(nodes - 1):
+        c = k * WELL_PITCH
+        b(LI, c + 1.075, -0.45, c + 1.545, 2.86)
+        b(M1, c + 0.91, 0.62, c + 1.71, 1.79)
+        for y in (-0.385, 1.12, 2.625):
+            b(MCON, c + 1.225, y, c + 1.395, y + 0.17)
     return points
 
 

@@ -159,3 +159,26 @@ The copy puts the wells' vss current on the + input as common mode, and at twice
 A direct connection of the copy to the + input held both inputs 44 mV below vref at fs_hot through its leakage drop, which forward-biased the settle switches' junctions and raised the noise to 53 to 68 uVrms, hence the coupling unit.
 The pfet cascodes' gates moved from the + input to their own node on vref, because their capacitance to nodes that follow vss brought the rejection down to 21 dB once the + input was no longer held hard.
 On the schematic the replica gives 45.9 dB at fs_hot, with 41.2 uVrms of noise (chain_psrr and chain_noise, no wire loads).
+
+## LNA core layout: the replica network's rules of the MIM layer
+
+The replica network's first drawing failed DRC in both decks.
+The vref plate under the + input's route along the top came 0.5 um from XCX's capm, where Magic wants 1.34 um of any unrelated metal3 (capm.11), and the + input's via stack down to the upper pair's bus stood 0.37 um from XCR's bottom plate, where KLayout wants 1.2 um (capm.2b_a).
+The plate now starts 1.5 um from XCX, and the stack sits 2 um inside the end of the pair's inp bus.
+`signoff run signoff/lna_core.toml --only drc,lvs` then passes with zero errors in both decks.
+
+## LNA core layout: the + input's coupling to vdd
+
+With the replica drawn, the extraction gave 1.87 fF from inp to vdd and 7.09 fF from inp to vss.
+The upper pair's inp bus had become the row's top bus, 0.6 um from the cascode row's vdd bus, and the edges of XCR's metal4 plane lay over the second switch's ring and its vdd route with nothing of their own level beside them.
+A vref line on metal2 now runs between the inp bus and the cascode row, and XCR's vref plate reaches 1 um past the plane on every side.
+The extraction then gives 0.54 fF from inp to vdd and 6.06 fF from inp to vss, and chain_psrr at fs_hot reads 47.1 dB of vss rejection and 59.9 dB of vdd rejection.
+
+## LNA core layout: the strings' coupling to the substrate
+
+Each inner node of the string carried 0.77 to 0.81 fF to vss, against 0.28 fF for the area term of its well.
+The rest came from the jumpers on metal1 and the poly heads between the wells, which lie over bare substrate with no metal of their own level nearby.
+Each string now has vref lines on metal1 above and below it, and between every two wells a local interconnect strip tied to those lines runs under the jumpers, with a metal1 stub on it between the jumpers.
+The replica string is drawn exactly as the main string, 4.4 um above it, and shares the vref line between them.
+The extraction now gives 0.53 fF to vss on n2 to n8 and 0.54 fF on r2 to r8, and 0.93 fF to vref on both.
+chain_psrr at fs_hot reads 47.5 dB of vss rejection and 59.9 dB of vdd rejection, chain_ac 246.1 V/V at tt, and core_loop 59.9 degrees at fs_hot, all with this extraction.
