@@ -158,53 +158,14 @@ print noise_uvrms noise_rest_uvrms {' '.join(f'noise_{group}_uvrms' for group in
 """
 
 
-def loop_deck(stage):
-    out = LOOP[stage][1]
-    amp = {name: "amp" if name == stage else LOOP[name][1] for name in STAGES}
-    settle = "vsl" if stage == "lna" else "vsv"
-    title = {"lna": "LNA loop gain at the op-amp output by Tian's method, settle switch open and closed",
-             "vga": "VGA loop gain at the op-amp output by Tian's method at one gain code, settle switch open and closed"}[stage]
-    return f"""* {stage}_loop: {title}
-{BANNER}
-.include ../cells/aeg_lna.spice
-.include ../cells/aeg_vga.spice
-.include controls.spice
-.include loop_helpers.spice
-.param vref=0.45
-
-VDD vdd 0 {{vdd}}
-VSS vss 0 0
-XB vdd vss vbp vcasn aeg_bias
-* The bias loop and the strings' teraohm nodes together defeat gmin stepping, so the operating
-* point starts from the bias's own.
-.nodeset v(vbp)={{vdd-1.1}} v(vcasn)=0.71 v(xb.ngate)={{vdd-0.56}} v(xb.pgate)={{vdd-0.61}} v(xb.nbase)=0.53
-VREF vref_in 0 {{vref}}
-RREF vref_in vref 10k
-VBATH bath 0 {{vref}}
-VS src bath dc 0 ac 0
-CE src pad 1p
-RE src pad 10T noisy=0
-CPB pad bath 0.1p
-
-* the channel, with the loop of the stage under test broken between its op-amp (amp) and its feedback node
-XLNA pad {amp['lna']} lna vref settle_lna vbp vcasn vdd vss aeg_lna_stage
-XVGA lna {amp['vga']} vga vref g0 g1 g2 g3 settle_vga vbp vcasn vdd vss aeg_vga_core
-VPROBE {out} amp dc 0 ac 0
-IPROBE 0 amp dc 0 ac 0
-XF vga buf vbp vdd vss aeg_buffer
-XSEL buf col sel vdd vss aeg_select
-CWLNA lna vss 10f
-CWVGA vga vss 5f
-CWBUF buf vss 10f
-RCOL col col_far 5k
-CCOL col_far 0 2p
-
-.control
+def tian_control(out, close):
+    """Loop gain at the op-amp output by Tian's method, settle switch open and then closed by the line close."""
+    return f""".control
 let worst = 1000
 let broken = 0
 foreach closed 0 1
   if $closed = 1
-    alter {settle} dc = 0
+    {close}
   end
 
   * Tian: voltage injection, then current injection into the op-amp's side
@@ -263,7 +224,103 @@ if broken = 0
   echo "ugf_closed_hz = $ugf_1"
   echo "pm_deg = $&worst"
 end
-.endc
+"""
+
+
+def loop_deck(stage):
+    out = LOOP[stage][1]
+    amp = {name: "amp" if name == stage else LOOP[name][1] for name in STAGES}
+    settle = "vsl" if stage == "lna" else "vsv"
+    title = {"lna": "LNA loop gain at the op-amp output by Tian's method, settle switch open and closed",
+             "vga": "VGA loop gain at the op-amp output by Tian's method at one gain code, settle switch open and closed"}[stage]
+    return f"""* {stage}_loop: {title}
+{BANNER}
+.include ../cells/aeg_lna.spice
+.include ../cells/aeg_vga.spice
+.include controls.spice
+.include loop_helpers.spice
+.param vref=0.45
+
+VDD vdd 0 {{vdd}}
+VSS vss 0 0
+XB vdd vss vbp vcasn aeg_bias
+* The bias loop and the strings' teraohm nodes together defeat gmin stepping, so the operating
+* point starts from the bias's own.
+.nodeset v(vbp)={{vdd-1.1}} v(vcasn)=0.71 v(xb.ngate)={{vdd-0.56}} v(xb.pgate)={{vdd-0.61}} v(xb.nbase)=0.53
+VREF vref_in 0 {{vref}}
+RREF vref_in vref 10k
+VBATH bath 0 {{vref}}
+VS src bath dc 0 ac 0
+CE src pad 1p
+RE src pad 10T noisy=0
+CPB pad bath 0.1p
+
+* the channel, with the loop of the stage under test broken between its op-amp (amp) and its feedback node
+XLNA pad {amp['lna']} lna vref settle_lna vbp vcasn vdd vss aeg_lna_stage
+XVGA lna {amp['vga']} vga vref g0 g1 g2 g3 settle_vga vbp vcasn vdd vss aeg_vga_core
+VPROBE {out} amp dc 0 ac 0
+IPROBE 0 amp dc 0 ac 0
+XF vga buf vbp vdd vss aeg_buffer
+XSEL buf col sel vdd vss aeg_select
+CWLNA lna vss 10f
+CWVGA vga vss 5f
+CWBUF buf vss 10f
+RCOL col col_far 5k
+CCOL col_far 0 2p
+
+{tian_control(out, f'alter {settle} dc = 0')}.endc
+.end
+"""
+
+
+def core_loop_deck():
+    nodes = ["inn"] + [f"n{index}" for index in range(1, pairs("lna"))] + ["out"]
+    copy = ["replica"] + [f"r{index}" for index in range(1, pairs("lna"))] + ["vref"]
+    helper_lines = [f"RH{index} {a} {b} {{rhelp}} tce=9 ac=1e30 noisy=0"
+                    for index, (a, b) in enumerate([*zip(nodes, nodes[1:]), *zip(copy, copy[1:])], 1)]
+    inner = " ".join(nodes[1:-1])
+    replica = " ".join(copy[:-1])
+    return f"""* core_loop: the drawn LNA core's loop gain by Tian's method, settle switch open and closed
+{BANNER}
+.include ../cells/aeg_lna_wells.spice
+.param vref=0.45 rhelp=1T
+
+VDD vdd 0 {{vdd}}
+VSS vss 0 0
+
+* bias from kit devices at the bias block's unit currents
+IBP vbp 0 250n
+XBP vbp vbp vdd vdd {device("aeg_bias", "XMout")}
+IBN vdd vcasn 200n
+XBN vcasn vcasn vss vss {device("aeg_bias", "XMcas")}
+
+* electrode, pad and vref feed as in the chain
+VREF vref_in 0 {{vref}}
+RREF vref_in vref 10k
+VBATH bath 0 {{vref}}
+VS src bath dc 0 ac 0
+CE src pad 1p
+RE src pad 10T noisy=0
+CPB pad bath 0.1p
+CWPAD pad vss 1f
+
+* the core with its wells' junctions, the loop broken between the op-amp (amp) and the feedback node
+XCORE pad amp out inp vref on {nodes[0]} {inner} {replica} vbp vcasn vdd vss aeg_lna_core
+XW {nodes[0]} {inner} out vref vdd vss aeg_lna_wells
+XWR {replica} vref vref vdd vss aeg_lna_wells
+XION settle_n vss vss vdd vdd on sky130_fd_sc_hd__inv_1
+VSL settle_n 0 {{vdd}}
+VPROBE out amp dc 0 ac 0
+IPROBE 0 amp dc 0 ac 0
+
+* load: the VGA's input bank at code 1111 (16 units of 30 fF) to its virtual ground, and the wire
+XLOAD out vref sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 mult=48 m=48
+CWLNA out vss 10f
+
+* operating-point helpers across each pair, as in loop_helpers.spice
+{chr(10).join(helper_lines)}
+
+{tian_control("out", "alter vsl dc = 0")}.endc
 .end
 """
 
@@ -274,6 +331,7 @@ def main():
     (HERE / "chain_noise.sp").write_text(noise_deck())
     for stage in STAGES:
         (HERE / f"{stage}_loop.sp").write_text(loop_deck(stage))
+    (HERE / "core_loop.sp").write_text(core_loop_deck())
     return 0
 
 

@@ -41,7 +41,7 @@ def test_noise_deck_injects_across_every_pair_and_switch():
 def test_generated_files_are_current():
     for name, text in (("dc_helpers.spice", generate.helpers(generate.PIXEL)), ("loop_helpers.spice", generate.helpers(generate.LOOP)),
                        ("chain_noise.sp", generate.noise_deck()), ("lna_loop.sp", generate.loop_deck("lna")),
-                       ("vga_loop.sp", generate.loop_deck("vga"))):
+                       ("vga_loop.sp", generate.loop_deck("vga")), ("core_loop.sp", generate.core_loop_deck())):
         assert (ROOT / "benches" / name).read_text() == text, name
 
 
