@@ -158,6 +158,16 @@ print noise_uvrms noise_rest_uvrms {' '.join(f'noise_{group}_uvrms' for group in
 """
 
 
+# vref feed, bath, and the electrode with its pad to the bath, as in fixture.spice
+ELECTRODE = """VREF vref_in 0 {vref}
+RREF vref_in vref 10k
+VBATH bath 0 {vref}
+VS src bath dc 0 ac 0
+CE src pad 1p
+RE src pad 10T noisy=0
+CPB pad bath 0.1p
+"""
+
 def tian_control(out, close):
     """Loop gain at the op-amp output by Tian's method, settle switch open and then closed by the line close."""
     return f""".control
@@ -247,14 +257,7 @@ XB vdd vss vbp vcasn aeg_bias
 * The bias loop and the strings' teraohm nodes together defeat gmin stepping, so the operating
 * point starts from the bias's own.
 .nodeset v(vbp)={{vdd-1.1}} v(vcasn)=0.71 v(xb.ngate)={{vdd-0.56}} v(xb.pgate)={{vdd-0.61}} v(xb.nbase)=0.53
-VREF vref_in 0 {{vref}}
-RREF vref_in vref 10k
-VBATH bath 0 {{vref}}
-VS src bath dc 0 ac 0
-CE src pad 1p
-RE src pad 10T noisy=0
-CPB pad bath 0.1p
-
+{ELECTRODE}
 * the channel, with the loop of the stage under test broken between its op-amp (amp) and its feedback node
 XLNA pad {amp['lna']} lna vref settle_lna vbp vcasn vdd vss aeg_lna_stage
 XVGA lna {amp['vga']} vga vref g0 g1 g2 g3 settle_vga vbp vcasn vdd vss aeg_vga_core
@@ -295,14 +298,7 @@ IBN vdd vcasn 200n
 XBN vcasn vcasn vss vss {device("aeg_bias", "XMcas")}
 
 * electrode, pad and vref feed as in the chain
-VREF vref_in 0 {{vref}}
-RREF vref_in vref 10k
-VBATH bath 0 {{vref}}
-VS src bath dc 0 ac 0
-CE src pad 1p
-RE src pad 10T noisy=0
-CPB pad bath 0.1p
-CWPAD pad vss 1f
+{ELECTRODE}CWPAD pad vss 1f
 
 * the core with its wells' junctions, the loop broken between the op-amp (amp) and the feedback node
 XCORE pad amp out inp vref on {nodes[0]} {inner} {replica} vbp vcasn vdd vss aeg_lna_core
