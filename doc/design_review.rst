@@ -5,10 +5,14 @@ The plan was reviewed before design by reviewers who had only the specification 
 and a second review of the plan added the cases marked R2. Cases marked N were found while the
 blocks were built. After the changes listed in the datasheet, a fresh review of the changed plan,
 again with only the specification and the plan, added the cases marked R3; its figures come from
-its own small decks with ideal op-amps or a linear model, and the table says what was done here. Each row is a failing case that the
-review showed, what was done about it, and the run that covers it. Runs are ``signoff run
-signoff/aegnode.toml`` on the schematic unless the row says otherwise. Figures quoted here are
-in ``doc/datasheet.md`` with the run that made them.
+its own small decks with ideal op-amps or a linear model, and the table says what was done here.
+The landed design was then run at five corners and over longer records (cases A), and a review of
+the plan with a drawn core, power-up holds and five corners worked cases by hand (cases B). Once the
+replica network was added to the LNA's + input, a fresh reviewer given only the specification and
+that changed plan added the cases marked R4, from hand work and its own small decks. Each row is a
+failing case that the review showed, what was done about it, and the run that covers it. Runs are
+``signoff run signoff/aegnode.toml`` unless the row says otherwise, on the extracted LNA core where
+the row says so. Figures quoted here are in ``doc/datasheet.md`` with the run that made them.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +206,116 @@ in ``doc/datasheet.md`` with the run that made them.
      - Not built yet: the model must fit its lower edge to the transistors, or carry a
        second-order section, and be compared near 10 Hz too.
      - listed with the model in ``signoff/pending``
+   * - A1
+     - sf, 70 C, 1.7 V: the lower band edge was 5.23 Hz. The thick-oxide LNA settle switch (l = 0.5),
+       off, conducted 0.9 pS there, a second pseudo-resistor beside the 1.5 TOhm string.
+     - serious
+     - sf_hot and fs_hot are corners of every row. The switch is now l = 1 (l = 2 left the closed
+       loop 52.8 degrees): 3.14 Hz on the schematic, 3.37 Hz on the extracted core at sf_hot.
+     - rows f_low and f_low_mismatch (20 samples at sf_hot)
+   * - A2
+     - fs, 70 C, 1.7 V: vss rejection was 39.84 dB, and 39.76 dB over 30 samples.
+     - serious
+     - The input's route over the vref shield gave 41.76 dB on the schematic, and the drawn core's
+       first extraction 33.6 dB (out coupled onto the pad, inn to the substrate and to vdd). The
+       layout was mended and the replica network of B2 built: 47.5 dB at fs_hot on the extracted
+       core, 45.9 dB on the schematic.
+     - rows psrr_vss and psrr_vss_mismatch at five corners, extracted core
+   * - A3
+     - After power-up the column sat at a rail for seconds; at fs_hot the function bench read
+       120.9 V/V with the VGA at its lower rail through the tone.
+     - serious
+     - The sequencer keeps both switches closed from reset to the controller's first settle
+       request and takes its holds from the controller (B1). The function bench reads 216.5 to
+       283.0 V/V at the five corners.
+     - rows function and function_tt; settle bench rows at the hot corners
+   * - A4
+     - The row settle_excursion measured from vref, where the VGA does not rest when hot.
+     - serious
+     - Replaced by the time until the column stays within 50 mV of its final level, and the
+       largest distance from that level, after power-up, a request and a write.
+     - rows record_after_* and excursion_after_* at ff_hot, sf_hot and fs_hot
+   * - B1
+     - The power-up hold must suit 0 C, where the wells take about a minute to charge, so no fixed
+       count serves every temperature, and the short benches would end inside the hold.
+     - serious
+     - Three holds (LNA, rebuild, write) are written by the controller as 5-bit exponents of the
+       clock. The short benches preset the wells by ``.ic`` and write short holds. The 0 C record
+       runs 30 min windows as ``make settle-cold``; its baseline moves with ngspice's current
+       tolerance, so the 0 C time to record is not established.
+     - ``make settle-long`` and ``make settle-cold`` (``doc/crossings.md``); ``record_cold`` in
+       ``signoff/pending``
+   * - B2
+     - At fs_hot the hot string's wells put about 7.2 fF of vss coupling on the input, 41.6 dB
+       alone, and smaller wells help little.
+     - serious
+     - Confirmed by the string-only bench ``string_vss``: 7.5 fF at fs_hot, 3.9 fF at tt. The
+       replica network on the + input cancels half of it: a copy of the string from vref,
+       coupled by one 40 fF unit, with 58 units from the + input to vref. It adds a quarter of
+       the string's noise power (45.7 uVrms at sf_hot on the extracted core).
+     - ``signoff sim signoff/aegnode.toml string_vss --corner fs_hot``; rows psrr_vss and noise
+   * - B3
+     - The wells' junctions are no layout device, and Magic gives a well only its area term.
+     - serious
+     - ``cells/aeg_lna_wells.spice`` holds them, at the drawn areas and perimeters, on the core's
+       labelled ports (inn, n1 to n9, out, and the replica's nodes). Magic's area term stays in
+       the extraction on top, about 4 % of each well.
+     - LVS of ``signoff/lna_core.toml``; the extracted and schematic figures in ``README.md``
+   * - B4
+     - A settle request erases the LNA's hot rest offset, and a write erases the VGA's.
+     - serious
+     - settle_vga stays high after every fall of settle_lna for the written rebuild hold, and after
+       a write for the write hold. At the hot corners the channel records 0.21 s after a request
+       and 0.09 s after a write.
+     - rows record_after_request and record_after_write
+   * - N3
+     - Found while drawing: out lay beside the pad's plates and the input's wiring met the
+       substrate and vdd, which cut the gain 13 % and the vss rejection to 33.6 dB.
+     - serious
+     - C2 moved to the array's edge inside eight dummies, and inn and inp are guarded by vref on
+       the same level (``doc/failures.md``).
+     - rows gain, psrr_vss and psrr_vdd on the extracted core
+   * - N4
+     - Found while extracting: Magic gives a string node's whole joined diffusion to one diode and
+       counts the other's drain again, so the extracted string has about 50 % more junction area
+       than the drawn one.
+     - minor
+     - Not changed: the schematic states the drawn diodes. The extracted chain is the pessimistic
+       view of the lower band edge (3.37 against 3.14 Hz at sf_hot) and the optimistic one of the
+       hot offset.
+     - ``README.md``, extracted against schematic
+   * - N5
+     - Found while adding mismatch rows: the kit's mismatch model leaves junctions alone, so a
+       mismatch run of the pair bench gives 20 identical samples.
+     - minor
+     - No mismatch row on pair_symmetry; listed.
+     - ``pair_mismatch`` in ``signoff/pending``
+   * - R4-1
+     - The zero-biased junctions of both settle switches, on inn and on the + input, make
+       2q(If + Ir) of noise that BSIM4 leaves out: about 12 and 8.8 uVrms by hand.
+     - minor
+     - Already handled: chain_noise adds both, printed as ``noise_switches_uvrms`` and within
+       ``noise_replica_uvrms``.
+     - row noise
+   * - R4-2
+     - The l = 1 switch conducts 0.39 pS at sf and 70 C with no voltage across it, 59 % of the
+       string; the band edge at 70 C rests on the LNA's own rest offset of about 75 to 90 mV.
+     - minor
+     - Stated in the datasheet. During the rebuild after a settle request the band edge is
+       higher until the offset returns; that case has not been run.
+     - ``review_rebuild`` in ``signoff/pending``
+   * - R4-3
+     - The replica string is driven from vref alone, so its far node is the slowest in the LNA:
+       after release it keeps moving, and XCX couples that onto the + input.
+     - minor
+     - Confirmed: at the hot corners the channel records 0.327 s after power-up against the
+       project's 0.3 s, and longer power-up holds did not help (0.326 to 0.356 s at ff_hot). At
+       27 C a 2^25-cycle power-up hold lets it record 78 s after reset release. Not fixed.
+     - row record_after_power_up, in ``signoff/pending``; ``make settle-long``
+   * - R4-4
+     - The plan's text named pfet cascodes whose gates move off the + input, while its block
+       table names nfet cascodes.
+     - minor
+     - The op-amp has both: pfet_01v8_lvt cascodes under the input pair, now gated from vref,
+       and nfet cascodes on vcasn. The datasheet says so.
+     - none needed

@@ -20,7 +20,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build/signoff/aegnode/spec"
 SPICE_INIT = ROOT / "build/signoff/aegnode/spice"
-CORNERS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.7 V, 0 C", "ff_hot": "ff, 1.9 V, 70 C"}
+CORNERS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.7 V, 0 C", "ff_hot": "ff, 1.9 V, 70 C",
+           "sf_hot": "sf, 1.7 V, 70 C", "fs_hot": "fs, 1.7 V, 70 C"}
 
 
 def rerun(folder, vectors):
@@ -47,7 +48,7 @@ def chain_gain():
     axis.set_xlim(1e-4, 1e6)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain from the electrode's source (V/V)")
-    axis.set_title("chain_ac, code 1111, schematic")
+    axis.set_title("chain_ac, code 1111, extracted LNA core")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     figure.tight_layout()
@@ -60,7 +61,7 @@ def function():
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True, gridspec_kw={"height_ratios": [2, 1]})
     top.plot(time, data[:, 1])
     top.set_ylabel("column (V)")
-    top.set_title("function, tt, schematic with pixel_config in d_cosim")
+    top.set_title("function, tt, extracted LNA core, pixel_config in d_cosim")
     bottom.plot(time, data[:, 2], label="settle_lna")
     bottom.plot(time, data[:, 3], label="settle_vga")
     bottom.plot(time, data[:, 4], label="g3", linestyle=":")

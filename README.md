@@ -8,7 +8,7 @@ It ports a 5 V, 0.35 um pixel amplifier (the doctoral thesis on CMOS-assisted na
 ```
  electrode (bench)          aeg_lna                     aeg_vga                  aeg_buffer  aeg_select
  vs -| Ce 1p |-+- pad -| C1 8p |-+-[- OTA_L]-+-| C1' bank |-+-[- OTA_V]-+-[ pfet SF ]-[ TG ]- col
-              |                 |  [+] vref |  gain[3:0]   |  [+] vref |
+              |                 |  [+] replica |  gain[3:0]   |  [+] vref |
           Cpb 0.1p        C2 40f || string_L   C2' 40f || string_V
                           || settle switch     || settle switch         aeg_bias feeds every block
 ```
@@ -19,43 +19,60 @@ How the blocks work, and why they are sized as they are, is in `doc/datasheet.md
 
 ## Results
 
-Schematic simulations of `signoff run signoff/aegnode.toml`, code 1111, referred to the electrode's source.
-Nothing here is from an extracted layout: the LNA core is not drawn yet.
-The worst corner of each row is given; `build/signoff/aegnode/spec/table.md` holds every figure of a run.
+Figures from `signoff run signoff/aegnode.toml` on the committed design, code 1111, referred to the electrode's source.
+The LNA core (`aeg_lna_core`: op-amp, C1, C2, string, settle switch and the replica network) is drawn, and every bench simulates its C-only extraction beside the schematic-only cell of its wells' junctions; every other block is its schematic with estimated wire loads.
+signoff prints such rows as "met on the schematic", because not every block is drawn.
+The worst of the five corners is given, and the margin is to the specification's limit.
 
-| Row | Limit | Worst (schematic) | Corner | Status |
-|---|---|---|---|---|
-| passband gain at 100 Hz | 200 to 320 V/V | 219.8 V/V | ss_cold | met |
-| upper -3 dB frequency, 0 and 70 C | 5 kHz or more | 12.3 kHz | ss_cold at 70 C | met |
-| lower -3 dB frequency at 70 C | 5 Hz or less | 3.44 Hz | ff_hot | met |
-| input noise, 1 Hz to 5 kHz | 50 uVrms or less | 41.4 uVrms | ff_hot | met |
-| vdd and vss rejection at 100 Hz | 40 dB or more | 50.4 and 40.6 dB | ss_cold, ff_hot | met |
-| THD of 1 mV at 100 Hz | 1 % or less | 0.195 % | tt | met |
-| power | 15 uW or less | 10.6 uW | tt | met |
-| phase margin, LNA and VGA (every code), settle open and closed | 50 degrees or more | 72.1 and 79.7 degrees | ss_cold, ff_hot | met |
-| bias start-up | 200 us or less | 20.0 us | ss_cold | met |
-| whole pixel with its logic | 200 to 320 V/V | 219.0 V/V (248.1 at tt) | ss_cold | met |
-| model against transistors | 5 % or less | | | not built |
-| logic bench, reset test | 0 failures | 0, 0 | Icarus | met |
-| logic flow: slack and routing | | | | not built |
+| Row | Limit | Worst | Corner | Margin | Bench, source |
+|---|---|---|---|---|---|
+| passband gain at 100 Hz | 200 to 320 V/V | 217.1 and 283.6 V/V | ss_cold, sf_hot | 17.1 and 36.4 V/V | chain_ac, extracted core |
+| upper -3 dB frequency, 0 and 70 C | 5 kHz or more | 10.7 kHz | ss_cold at 70 C | 5.7 kHz | chain_ac, extracted core |
+| lower -3 dB frequency at 70 C | 5 Hz or less | 3.37 Hz | sf_hot | 1.63 Hz | chain_ac, extracted core |
+| input noise, 1 Hz to 5 kHz | 50 uVrms or less | 45.7 uVrms | sf_hot | 4.3 uVrms | chain_noise, extracted core |
+| vdd rejection at 100 Hz | 40 dB or more | 55.5 dB | ss_cold | 15.5 dB | chain_psrr, extracted core |
+| vss rejection at 100 Hz | 40 dB or more | 47.5 dB | fs_hot | 7.5 dB | chain_psrr, extracted core |
+| vdd and vss rejection, 30 mismatch samples | 40 dB or more | 58.5 and 60.0 dB | tt | 18.5 dB | chain_psrr, extracted core |
+| THD of 1 mV at 100 Hz | 1 % or less | 0.193 % | tt | 0.81 % | chain_thd, extracted core |
+| THD, 10 mismatch samples | 1 % or less | 0.123 % | ss_cold | 0.88 % | chain_thd, extracted core |
+| power | 15 uW or less | 10.6 uW | tt | 4.4 uW | power, extracted core |
+| LNA loop phase margin, switch open and closed | 50 degrees or more | 59.9 degrees | fs_hot | 9.9 degrees | lna_loop, extracted core |
+| drawn core's loop alone (`signoff/lna_core.toml`) | 50 degrees or more | 61.8 degrees | fs_hot | 11.8 degrees | core_loop, extracted core |
+| VGA loop phase margin, every code | 50 degrees or more | 77.2 degrees | fs_hot, code 0 | 27.2 degrees | vga_loop, extracted core |
+| bias start-up, and 20 mismatch samples | 200 us or less | 20.5 and 21.1 us | ss_cold | 179 us | startup, extracted core |
+| whole pixel with its logic | 200 to 320 V/V | 216.5 V/V (245.9 at tt) | ss_cold | 16.5 V/V | function, extracted core |
+| model against transistors | 5 % or less | | | | not built |
+| logic bench, reset test | 0 failures | 0, 0 | Icarus | | logic_bench, logic_reset |
+| logic flow: slack and routing | | | | | not built |
 
-Mismatch rows (30 samples of supply rejection at tt, 10 of THD at ss_cold, 20 of start-up at ss_cold) are met as well.
-`doc/datasheet.md` gives every figure, the stretch rows, the project's own rows and the design; `signoff/pending` lists what is open.
-`doc/design_review.rst` holds the review's cases and the run behind each, `doc/failures.md` the design failures met on the way, and `doc/crossings.md` the runs outside CI at the crossings of the ranges.
+The drawn core passes Magic's and KLayout's DRC with no error and matches its schematic in netgen (`signoff run signoff/lna_core.toml`), on 29,100 um2.
+Its extraction against its schematic at 70 C, from the same run and from `signoff sim signoff/aegnode.toml chain_ac chain_psrr --corner ff_hot,sf_hot,fs_hot --schematic`:
+
+| Figure at 70 C | ff_hot extracted / schematic | sf_hot | fs_hot |
+|---|---|---|---|
+| LNA output offset | 83.9 / 108.0 mV | 75.0 / 96.9 mV | 89.4 / 114.9 mV |
+| lower -3 dB frequency | 3.29 / 3.09 Hz | 3.37 / 3.14 Hz | 3.15 / 2.97 Hz |
+| vss rejection | 50.7 / 47.5 dB | 50.9 / 47.7 dB | 47.5 / 45.9 dB |
+
+Magic gives each string node's joined source and drain to one diode and counts the other diode's drain again, so the extracted string has about 50 % more junction than the drawn one: its leakage drop and offset are lower and its band edge higher.
+The project's own rows (pair symmetry, the hot stage offsets, their mismatch, and the times to record after power-up, a request and a write at the hot corners) are in `doc/datasheet.md`.
+One is missed: the channel records 0.327 s after power-up at ff_hot against the 0.3 s that the row holds, and it stands in `signoff/pending` with the parts not built yet.
+`doc/design_review.rst` holds the review's cases and the run behind each, `doc/failures.md` the design failures met on the way, and `doc/crossings.md` the runs outside CI at the crossings of the ranges and the long records.
 
 ## Use
 
-The project needs ngspice 45, Icarus Verilog, Yosys, the sky130A kit under `$PDK_ROOT`, and the sign-off tool `signoff` on the machine.
+The project needs ngspice 45, Icarus Verilog, Yosys, Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, Python with numpy, gdstk and klayout, and the sign-off tool `signoff` on the machine.
 `signoff` is the project's sign-off: only `SIGNOFF PASS` on the last line of its output is signed off.
 `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which says what is not met or not built yet and why.
 
-Build the tables and the logic, then run every bench at every corner:
+Build the tables, the logic and the LNA core's layout (`layout/lna_core.py` writes `build/gds/aeg_lna_core.gds` and `doc/lna_core.png`), then run every bench at every corner, and the drawn core's DRC, LVS and loop:
 
     make signoff
+    signoff run signoff/lna_core.toml
 
-Run the tests of the project's own measurements and logic:
+Run the tests of the project's own measurements, bench generator and logic:
 
     make test
 
-`make settle-long` runs the settle bench over 60 s at the typical corner, which is too long for CI.
-`.ci/run` installs what the project uses, builds everything from source, runs both commands and prints `signoff/pending`.
+Records too long for CI are make targets, and their results are in `doc/crossings.md`: `make settle-long` runs the settle bench at the typical corner from empty wells with 100 s windows, `make settle-cold` at ss_cold with 30 min windows, and `make crossings` each block's shortest bench at the crossings of the ranges that no corner covers.
+`.ci/run` installs what the project uses, builds everything from source, runs the tests and both sign-off configurations, and prints `signoff/pending`.

@@ -1,50 +1,64 @@
 # Runs at the crossings of the ranges
 
-The specification's corners pair slow with cold and fast with hot. These runs cross them, outside CI, on the schematic of the committed design.
-Each line names the command; every figure is from its run.
+The specification's corners pair slow with cold and fast with hot, and add sf and fs hot at 1.7 V.
+These runs cross them, outside CI, on the committed design with the LNA core extracted.
+Each section names the command; every figure is from its run.
 
-## Fast and hot at 1.7 V
+## Crossings that no corner covers
 
-`signoff sim signoff/aegnode.toml chain_thd chain_ac lna_loop --corner ff_hot --at vdd=1.7`
+`make crossings`, which runs `signoff sim benches/crossings.toml chain_ac chain_psrr chain_thd lna_loop vga_loop startup` at seven extra corners: ff at 1.7 V and 70 C, ss at 1.7 V and 70 C, ff at 1.9 V and 0 C, and typical transistors at 1.8 V with resistors and capacitors high and low, at 0 and 70 C.
+Each corner's own temperature is the first column's; chain_ac also runs every corner at 0 and 70 C for the band edges.
 
-| Figure | Value | Row's limit |
-|---|---|---|
-| THD, 1 mV at 100 Hz | 0.190 % (10 mismatch samples up to 0.196 %) | 1 % |
-| follower source's least source-drain voltage | 0.60 V | 0.15 V in the plan |
-| gain at 70 C | 285 V/V | 200 to 320 |
-| upper -3 dB at 0 and 70 C | 14.6 and 15.9 kHz | 5 kHz or more |
-| lower -3 dB at 70 C | 3.32 Hz | 5 Hz or less |
-| LNA phase margin, switch open and closed | 73.0 degrees | 50 or more |
-| LNA and VGA offsets at 70 C | 78.5 and 219 mV | 130 and 250 mV (project rows) |
+| Crossing | gain (V/V) | f_high, 0 and 70 C (kHz) | f_low at 70 C (Hz) | LNA offset at 70 C (mV) | vdd / vss rejection (dB) | THD (%) | follower source's least Vsd (V) | LNA margin (deg) | VGA margin, every code (deg) | bias start-up (us) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff_1v7_hot | 281.6 | 12.3 | 3.29 | 83.9 | 61.0 / 50.8 | 0.183 | 0.61 | 66.8 | 79.8 | 16.6 |
+| ss_hot | 217.4 | 10.7 | 2.49 | 88.8 | 57.7 / 47.6 | 0.110 | 0.49 | 68.1 | 87.8 | 19.5 |
+| ff_cold | 280.9 | 12.5 | 3.29 | 83.9 | 59.9 / 69.1 | 0.205 | 0.88 | 66.7 | 82.0 | 16.6 |
+| tt_rc_high_cold | 216.5 | 10.3 | 2.53 | 87.3 | 56.6 / 57.3 | 0.145 | 0.76 | 69.6 | 89.0 | 19.7 |
+| tt_rc_high_hot | 216.9 | 10.3 | 2.53 | 87.3 | 58.3 / 47.7 | 0.130 | 0.69 | 71.4 | 88.3 | 19.2 |
+| tt_rc_low_cold | 281.9 | 13.0 | 3.23 | 87.3 | 59.2 / 69.3 | 0.171 | 0.69 | 63.9 | 81.8 | 17.0 |
+| tt_rc_low_hot | 282.4 | 13.0 | 3.23 | 87.3 | 61.3 / 50.7 | 0.156 | 0.61 | 65.6 | 79.5 | 16.4 |
 
-## Slow at 70 C
+Every figure meets its row's limit (gain 200 to 320 V/V, f_high 5 kHz or more, f_low 5 Hz or less, rejection 40 dB or more, THD 1 % or less, margins 50 degrees or more, start-up 200 us or less) and the project's hot offset row (130 mV).
+The row f_low_stretch (1 Hz) is missed at every crossing, as at every corner.
+The mismatch rows, which the same command runs at each crossing, stay within their limits: the VGA's hot offset reaches 239.2 mV against 250, and f_low 3.30 Hz.
 
-`signoff sim signoff/aegnode.toml chain_thd lna_loop power --corner ss_cold --at temp=70`
+## Extracted core against its schematic, hot
 
-| Figure | Value | Row's limit |
-|---|---|---|
-| THD, 1 mV at 100 Hz | 0.112 % (10 mismatch samples up to 0.114 %) | 1 % |
-| follower source's least source-drain voltage | 0.49 V | 0.15 V in the plan |
-| LNA phase margin | 74.2 degrees | 50 or more |
-| power | 8.7 uW | 15 uW (stated at tt) |
+`signoff run signoff/aegnode.toml` (extracted) and `signoff sim signoff/aegnode.toml chain_ac chain_psrr --corner ff_hot,sf_hot,fs_hot --schematic`.
+The schematic carries no estimated wire loads of the core, since they came out when the core was drawn.
+
+| Figure at 70 C | ff_hot extracted / schematic | sf_hot | fs_hot |
+|---|---|---|---|
+| LNA output offset | 83.9 / 108.0 mV | 75.0 / 96.9 mV | 89.4 / 114.9 mV |
+| lower -3 dB frequency | 3.29 / 3.09 Hz | 3.37 / 3.14 Hz | 3.15 / 2.97 Hz |
+| vss rejection | 50.7 / 47.5 dB | 50.9 / 47.7 dB | 47.5 / 45.9 dB |
+
+Magic gives each string node's joined diffusion to one diode and counts the other diode's drain again, so the extracted string has about 50 % more junction than the drawn one, which lowers its offset and raises its band edge.
+The + input's own wiring to the substrate adds to the replica's cancellation, which is why the extracted core rejects vss better.
+
+## Vss coupling of the string alone
+
+`signoff sim signoff/aegnode.toml string_vss --corner fs_hot,ff_hot,sf_hot,tt` prints the equivalent capacitance from vss into the op-amp's input through the string's well ladder at 100 Hz.
+
+| Corner | fs_hot | ff_hot | sf_hot | tt |
+|---|---|---|---|---|
+| ladder coupling | 7.51 fF | 7.03 fF | 6.96 fF | 3.87 fF |
+
+Against the 0.87 pF that carries the signal, 7.51 fF alone is 41.3 dB of rejection, hence the replica network on the + input.
+
+## Settle records at 27 and 0 C
+
+RECORDS
 
 ## gmin at 0 C
 
-`signoff sim signoff/aegnode.toml chain_ac --corner ss_cold -D gmin=1e-21`
+`signoff sim signoff/aegnode.toml chain_ac --corner ss_cold -D gmin=1e-21`, against the same run at the chosen 1e-20.
 
-With gmin ten times lower than the chosen 1e-20, the LNA and VGA outputs sit 0.045 and 0.098 mV above vref at 0 C, as with 1e-20 (0.044 and 0.098 mV), so gmin moves each stage's output DC by far less than 5 mV.
-The gain (219.8 V/V) and the band edges do not change.
+| gmin | LNA offset at 0 C | VGA offset at 0 C | gain | f_low at 0 C |
+|---|---|---|---|---|
+| 1e-20 | -0.58 mV | 0.106 mV | 217.15 V/V | 0.31 mHz |
+| 1e-21 | -2.89 mV | 0.106 mV | 217.15 V/V | 0.31 mHz |
 
-## vss gain split between the pad and the rest
-
-`signoff sim signoff/aegnode.toml psrr_split --corner tt,ss_cold,ff_hot`
-
-| Corner | vss rejection | pad path alone | input node, string and op-amps |
-|---|---|---|---|
-| tt | 45.7 dB | 60.0 dB | 47.6 dB |
-| ss_cold | 46.6 dB | 60.0 dB | 48.6 dB |
-| ff_hot | 40.6 dB | 60.0 dB | 41.4 dB |
-
-## Not run yet
-
-Typical transistors against the resistor and capacitor corners (high and low), and each block's shortest bench at those points.
+A further factor of 10 moves the LNA's output by 2.3 mV, under the 5 mV that the plan allows.
+Before the replica network it moved by 0.001 mV: the + input's only DC path at 0 C is the off switch, so its operating point now rests on currents of the size of gmin's.
