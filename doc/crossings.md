@@ -49,7 +49,24 @@ Against the 0.87 pF that carries the signal, 7.51 fF alone is 41.3 dB of rejecti
 
 ## Settle records at 27 and 0 C
 
-RECORDS
+`make settle-long` runs the settle bench at tt from empty wells (`--at well_start=0`), with the holds a 27 C controller writes (power-up 2^25, rebuild 2^22, write 2^9 cycles) and 100 s windows for power-up, a settle request and a write.
+`make settle-cold` runs it at ss_cold with 2^29, 2^28 and 2^9 cycles and 30 min windows.
+Both end non-zero, because `signoff sim` also prints the 70 C settle rows against these figures.
+The time to record is from each event until the column stays within 50 mV of its mean over the last tenth of its window, and it equals the window where that never happens.
+
+| Record | after power-up | after a request | after a write |
+|---|---|---|---|
+| 27 C: time to record | 77.9 s | 8.5 s | 2.9 s |
+| 27 C: largest distance from the final level after it | 67 mV | 57 mV | 65 mV |
+| 27 C: final level of the column | 0.853 V | 0.842 V | 0.844 V |
+| 0 C: time to record | not within 1800 s | not within 1800 s | 1398 s |
+| 0 C: largest distance from the final level after it | 69 mV | 168 mV | 303 mV |
+| 0 C: final level of the column | 0.984 V | 1.093 V | 1.110 V |
+
+At 27 C the channel records once the holds end: 67 s of power-up hold and 8.4 s of rebuild hold, then the column stays within 50 mV.
+At 0 C it does not settle within the windows, and the final levels wander by 0.13 V between them.
+Two causes are known and neither is separated from the other here: ngspice's baseline at 0 C moves with its current tolerance (a 900 s run of the design before the replica network put the LNA output at +48.5 mV with the default abstol and at -25.6 mV with abstol 1e-22), and the op-amp's + input has no DC path at 0 C but its off switch, so it rests on femtoampere currents.
+The unestablished 0 C record stands as `record_cold` in `signoff/pending`.
 
 ## gmin at 0 C
 
