@@ -76,3 +76,4 @@ Run the tests of the project's own measurements, bench generator and logic:
 
 Records too long for CI are make targets, and their results are in `doc/crossings.md`: `make settle-long` runs the settle bench at the typical corner from empty wells with 100 s windows, `make settle-cold` at ss_cold with 30 min windows, and `make crossings` each block's shortest bench at the crossings of the ranges that no corner covers.
 `.ci/run` installs what the project uses, builds everything from source, runs the tests and both sign-off configurations, and prints `signoff/pending`.
+On a clean clone with an empty HOME it took 5 min 10 s on 8 cores, 4 min 34 s of it the two sign-off runs (SIGNOFF OPEN for `aegnode`, SIGNOFF PASS for `lna_core`).
