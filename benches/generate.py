@@ -81,14 +81,11 @@ def noise_deck():
         groups["replica"].append(name)
         sources += [f"RJ{name} j{name} 0 1e30", f"VJ{name} j{name} 0 0", f"FJ{name} {a} {b} VJ{name} 1"]
         setup += [f"let r = 2*vt/(2*is_p*(cosh((v({a}) - v({b}))/nvt_p) + 1))", f"set r_{name} = \"$&r\""]
-    node = f"{PIXEL['lna'][0]}.inp"
-    groups["replica"].append("repsw")
-    sources += [f"RJrepsw jrepsw 0 1e30", f"VJrepsw jrepsw 0 0", f"FJrepsw {node} vref VJrepsw 1"]
-    setup += [f"let r = 2*vt/(is_lna*(exp((v(vref) - v({node}))/nvt_lna) + 1))", f"set r_repsw = \"$&r\""]
-    for stage in STAGES:
-        node = f"{PIXEL[stage][0]}.inn"
-        name = f"{stage}sw"
-        groups["switches"].append(name)
+    # settle switches' junctions on the op-amp inputs: (name, switch cell's stage, input node, group)
+    junctions = [("repsw", "lna", f"{PIXEL['lna'][0]}.inp", "replica")]
+    junctions += [(f"{stage}sw", stage, f"{PIXEL[stage][0]}.inn", "switches") for stage in STAGES]
+    for name, stage, node, group in junctions:
+        groups[group].append(name)
         sources += [f"RJ{name} j{name} 0 1e30", f"VJ{name} j{name} 0 0", f"FJ{name} {node} vref VJ{name} 1"]
         # the switch's n+ on the input sits in its p-well at vref, forward-biased when the input is below vref
         setup += [f"let r = 2*vt/(is_{stage}*(exp((v(vref) - v({node}))/nvt_{stage}) + 1))", f"set r_{name} = \"$&r\""]
