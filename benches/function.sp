@@ -15,6 +15,7 @@ VS src bath sin(0 1m 1k 3m)
 * so the bench writes a power-up hold of a millisecond instead of the controller's minute. The LNA's
 * input node is left to the op-amp, since a preset there while the bath is still at 0 V would leave its
 * charge on C1 (see benches/settle.sp).
+* The replica string gets the same preset, although no switch shorts it (see benches/settle.sp).
 .ic v(xpix.xl.xst.n1)={vref} v(xpix.xl.xst.n2)={vref} v(xpix.xl.xst.n3)={vref}
 .ic v(xpix.xl.xst.n4)={vref} v(xpix.xl.xst.n5)={vref} v(xpix.xl.xst.n6)={vref}
 .ic v(xpix.xl.xst.n7)={vref} v(xpix.xl.xst.n8)={vref} v(xpix.xl.xst.n9)={vref}

@@ -29,6 +29,8 @@
 * vref, and they reach that within the power-up hold. The LNA's input node is left to the op-amp: it is
 * driven through the closed switch, and a preset there while the bath is still at 0 V would leave 0.45 V
 * on C1 that drains through the electrode for minutes. Passing well_start=0 gives a power-up from empty wells.
+* The replica string gets the same preset, although no switch shorts it: when hot its far node rests
+* about 100 mV below vref and only gets there after release, which sets the time to record after power-up.
 .param well_start={vref}
 .ic v(xpix.xl.xst.n1)={well_start} v(xpix.xl.xst.n2)={well_start} v(xpix.xl.xst.n3)={well_start}
 .ic v(xpix.xl.xst.n4)={well_start} v(xpix.xl.xst.n5)={well_start} v(xpix.xl.xst.n6)={well_start}
