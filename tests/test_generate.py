@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import generate  # noqa: E402
 
 
-@pytest.mark.parametrize("name", ["dc_helpers.spice", "loop_helpers.spice"])
+@pytest.mark.parametrize("name", ["dc_helpers.spice", "loop_helpers.spice", "model_blocks.sp"])
 def test_every_helper_is_silent_and_out_of_ac(name):
     lines = [line for line in (ROOT / "benches" / name).read_text().split("\n") if line.startswith("RH")]
     assert len(lines) == sum(generate.pairs(stage) for stage in generate.STAGES) + len(generate.replica_nodes())
@@ -41,7 +41,11 @@ def test_noise_deck_injects_across_every_pair_and_switch():
 def test_generated_files_are_current():
     for name, text in (("dc_helpers.spice", generate.helpers(generate.PIXEL)), ("loop_helpers.spice", generate.helpers(generate.LOOP)),
                        ("chain_noise.sp", generate.noise_deck()), ("lna_loop.sp", generate.loop_deck("lna")),
-                       ("vga_loop.sp", generate.loop_deck("vga")), ("core_loop.sp", generate.core_loop_deck())):
+                       ("vga_loop.sp", generate.loop_deck("vga")), ("core_loop.sp", generate.core_loop_deck()),
+                       ("model_blocks.sp", generate.model_blocks_deck()), ("model_chain.sp", generate.model_chain_deck()),
+                       ("model_noise.sp", generate.model_pixel_deck(noise_only=True)),
+                       ("model_pixel.sp", generate.model_pixel_deck(noise_only=False)),
+                       ("replay.sp", generate.replay_deck())):
         assert (ROOT / "benches" / name).read_text() == text, name
 
 
@@ -57,3 +61,20 @@ def test_pad_path_of_the_split_bench_copies_the_cells_load():
     cell = re.search(r"(?m)^CWPAD pad vss (\S+)", (ROOT / "cells" / "aeg_lna.spice").read_text())
     bench = re.search(r"(?m)^CPADSUB pad padsub (\S+)", (ROOT / "benches" / "psrr_split.sp").read_text())
     assert cell and bench and cell[1] == bench[1]
+
+
+def test_model_decks_inject_the_noise_of_chain_noise():
+    """The model bench's LNA block and chain carry the same junction noise sources as chain_noise.sp."""
+    chain = set(re.findall(r"(?m)^FJ(\w+) ", (ROOT / "benches" / "chain_noise.sp").read_text()))
+    assert set(re.findall(r"(?m)^FJ(\w+) ", (ROOT / "benches" / "model_chain.sp").read_text())) == chain
+    block = set(re.findall(r"(?m)^FJ(\w+) ", (ROOT / "benches" / "model_blocks.sp").read_text()))
+    assert block == {name for name in chain if not name.startswith("vga")}
+
+
+def test_model_deck_is_the_fixture_with_the_model():
+    deck = (ROOT / "benches" / "model_pixel.sp").read_text()
+    fixture = (ROOT / "benches" / "fixture.spice").read_text().split("\n")[1:]
+    assert ".include ../cells/aeg_pixel.spice" not in deck and ".include aegnode_pixel.spice" in deck
+    assert all(line in deck.split("\n") for line in fixture if line and not line.startswith(".include"))
+    with pytest.raises(ValueError):
+        generate.fixture([".include ../cells/no_such_pixel.spice"])
