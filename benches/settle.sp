@@ -20,6 +20,10 @@
 .param t_back_end={t_back+pow(2,write_hold)*cycle}
 .param settle_end={3*window}
 .csparam t_reset={t_reset} t_request={t_request} t_write={t_write} settle_end={settle_end}
+
+* ngspice's own current tolerance unless a long cold record asks for a tighter one
+.param settle_abstol=1e-12
+.csparam settle_abstol={settle_abstol}
 .param edge=100n
 
 * Wells charged
@@ -75,7 +79,8 @@ VG2 g2_n g_n 0
 VG3 g3_n g_n 0
 
 .control
-save col_out
+save col_out xpix.lna
+option abstol=$&settle_abstol
 let step = settle_end/1e5
 let longest_step = settle_end/3e4
 tran $&step $&settle_end 0 $&longest_step uic
@@ -89,6 +94,7 @@ let write_from = settle_end - stretch
 meas tran power_final_v avg v(col_out) from=$&power_from to=$&t_request
 meas tran request_final_v avg v(col_out) from=$&request_from to=$&t_write
 meas tran write_final_v avg v(col_out) from=$&write_from to=$&settle_end
+meas tran lna_final_v avg v(xpix.lna) from=$&write_from to=$&settle_end
 
 * Time to record: from the event to the last sample outside the band
 let power_away = abs(v(col_out) - power_final_v)

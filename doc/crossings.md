@@ -66,7 +66,14 @@ The time to record is from each event until the column stays within 50 mV of its
 At 27 C the channel records once the holds end: 67 s of power-up hold and 8.4 s of rebuild hold, then the column stays within 50 mV.
 At 0 C it does not settle within the windows, and the final levels wander by 0.13 V between them.
 Two causes are known and neither is separated from the other here: ngspice's baseline at 0 C moves with its current tolerance (a 900 s run of the design before the replica network put the LNA output at +48.5 mV with the default abstol and at -25.6 mV with abstol 1e-22), and the op-amp's + input has no DC path at 0 C but its off switch, so it rests on femtoampere currents.
-The unestablished 0 C record stands as `record_cold` in `signoff/pending`.
+
+`make settle-cold` now sets ngspice's current tolerance to 1e-18 A (`--at settle_abstol=1e-18`; the bench keeps ngspice's 1e-12 A otherwise).
+With it the channel records 797 s after the write and not within 1800 s after power-up or a request; the column ends at 0.993, 1.162 and 1.139 V in the three windows, and the LNA output at 0.701 V.
+Three more runs of the same deck were made by hand, changing only the options: a charge tolerance of 1e-19 C beside abstol 1e-18 gave 1798, 1540 and 1141 s; wells preset to vref gave 0, 1618 and 921 s; abstol 1e-20 and 1e-21 stopped at the LNA's release (1073.7 s) with "timestep too small".
+In every run that finished, the LNA output rose from vref to 0.70 to 0.71 V within 30 s of the release and stayed there, while the + input stayed at 0.4496 V.
+The string's drop then sits in its end pairs (60 mV next to the input, 78 mV next to the output) with about 1.5 mV across each middle pair, which needs about 0.2 fA out of the input node that no device's leakage at 0 C accounts for (a well leaks about 0.0003 fA).
+The small-signal benches cannot show this, because their operating-point helpers (0.1 TOhm at 0 C) set the cold string's DC level.
+So the 0 C time to record is not established, and neither is the LNA's cold rest level. Both stand as `record_cold` in `signoff/pending`.
 
 ## gmin at 0 C
 
