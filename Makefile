@@ -4,9 +4,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/aegnode.toml
 
-.PHONY: all gmid rtl benches test signoff settle-long settle-cold crossings clean
+.PHONY: all gmid rtl benches test signoff settle-long settle-cold crossings replay plots clean
 
-all: gmid rtl layout
+comma := ,
+
+all: gmid rtl layout flow
 
 gmid: build/gmid/nfet_01v8_tt_27C.csv
 
@@ -54,12 +56,58 @@ settle-long: all
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt --out build/signoff/settle_long --at window=100 --at well_start=0 --at power_hold=25 --at rebuild_hold=22
 
 settle-cold: all
-	$(SIGNOFF) sim $(CONFIG) settle --corner ss_cold --out build/signoff/settle_cold --at window=1800 --at well_start=0 --at power_hold=29 --at rebuild_hold=28
+	$(SIGNOFF) sim $(CONFIG) settle --corner ss_cold --out build/signoff/settle_cold --at window=1800 --at well_start=0 --at power_hold=29 --at rebuild_hold=28 --at settle_abstol=1e-18
 
 # Each block's shortest bench at the crossings of the ranges that no locked corner covers.
 CROSSINGS := ff_1v7_hot,ss_hot,ff_cold,tt_rc_high_cold,tt_rc_high_hot,tt_rc_low_cold,tt_rc_low_hot
 crossings: all
 	$(SIGNOFF) sim benches/crossings.toml chain_ac chain_psrr chain_thd lna_loop vga_loop startup --corner $(CROSSINGS)
 
+# settle_vga released at a tone's crest, then a request released at its mean: sf_hot with the 70 C holds,
+# and tt with the 27 C holds and 20 s windows (about 15 minutes)
+.PHONY: release-crest rebuild-edge
+release-crest: all
+	$(SIGNOFF) sim $(CONFIG) release_crest --corner sf_hot --out build/signoff/release_crest_hot
+	$(SIGNOFF) sim $(CONFIG) release_crest --corner tt --out build/signoff/release_crest_tt --at power_window=9 --at rebuild_hold=22 --at window=20
+
+# The lower band edge against the voltage across the LNA's string while it rebuilds after a request
+rebuild-edge: all
+	$(SIGNOFF) sim $(CONFIG) rebuild_edge --corner sf_hot,ff_hot,fs_hot --out build/signoff/rebuild_edge
+
+# The ten-second action-potential train through the model of tt and sf_hot, parameters from the model bench
+REPLAY_CORNERS := tt sf_hot
+replay: all model
+	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(REPLAY_CORNERS)) --out build/replay/model
+	$(PYTHON) tests/cases/ap_train.py --out build/replay/ap_train.txt
+	$(PYTHON) model/replay.py $(addprefix build/replay/model/spec/model/,$(REPLAY_CORNERS)) --train build/replay/ap_train.txt --out build/replay
+
+# The datasheet's plots from the last sign-off run, a schematic run of chain_ac, the model bench and the replay
+plots: replay
+	$(SIGNOFF) sim $(CONFIG) chain_ac --schematic --samples 0 --out build/signoff/schematic
+	$(PYTHON) doc/plots.py
+
 clean:
 	rm -rf build
+
+# pixel_config through the stock ORFS flow on sky130hd (flow/run.sh, about 2 minutes);
+# flow/slack.py reads its reports
+FLOW_FILES := $(filter-out flow/__pycache__,$(wildcard flow/*))
+
+.PHONY: flow
+flow: build/flow/pixel_config.done
+
+build/flow/pixel_config.done: rtl/pixel_config.sv $(FLOW_FILES)
+	rm -f $@
+	flow/run.sh
+	FLOW_RESULTS=build/flow/work/results/sky130hd/pixel_config/base openroad -no_init -exit flow/power.tcl > build/flow/power.rpt
+	touch $@
+
+# The channel's Verilog-A model, compiled for any x86-64 host (OpenVAF's default is the build machine's CPU)
+OPENVAF ?= openvaf
+
+.PHONY: model
+model: build/model/aegnode.osdi
+
+build/model/aegnode.osdi: model/aegnode.va
+	mkdir -p build/model
+	$(OPENVAF) --target_cpu generic $< -o $@
