@@ -4,11 +4,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/aegnode.toml
 
-.PHONY: all gmid rtl benches test signoff settle-long settle-cold crossings replay plots clean
+.PHONY: all gmid rtl benches test signoff settle-long settle-cold crossings area replay plots clean
 
 comma := ,
 
-all: gmid rtl layout flow
+all: gmid rtl layout flow model
 
 gmid: build/gmid/nfet_01v8_tt_27C.csv
 
@@ -33,17 +33,35 @@ build/rtl/pixel_config_reset.vvp: rtl/pixel_config.sv tb/pixel_config_reset.sv
 benches: benches/generate.py
 	$(PYTHON) benches/generate.py
 
-# The LNA core's GDS and its picture; PYTHON_EXE is the Python that has the klayout module.
-PYTHON_EXE ?= python3
-
+# The LNA core's GDS
 .PHONY: layout
-layout: build/gds/aeg_lna_core.gds doc/lna_core.png
+layout: build/gds/aeg_lna_core.gds
 
 build/gds/aeg_lna_core.gds: layout/lna_core.py
 	$(PYTHON) layout/lna_core.py --out $@
 
-doc/lna_core.png: build/gds/aeg_lna_core.gds layout/snapshot.py
-	$(PYTHON_EXE) layout/snapshot.py $< $@
+# pixel_config through the stock ORFS flow on sky130hd (flow/run.sh, about 2 minutes);
+# flow/slack.py reads its reports
+FLOW_FILES := $(filter-out flow/__pycache__,$(wildcard flow/*))
+
+.PHONY: flow
+flow: build/flow/pixel_config.done
+
+build/flow/pixel_config.done: rtl/pixel_config.sv $(FLOW_FILES)
+	rm -f $@
+	flow/run.sh
+	FLOW_RESULTS=build/flow/work/results/sky130hd/pixel_config/base openroad -no_init -exit flow/power.tcl > build/flow/power.rpt
+	touch $@
+
+# The channel's Verilog-A model, compiled for any x86-64 host (OpenVAF's default is the build machine's CPU)
+OPENVAF ?= openvaf
+
+.PHONY: model
+model: build/model/aegnode.osdi
+
+build/model/aegnode.osdi: model/aegnode.va
+	mkdir -p build/model
+	$(OPENVAF) --target_cpu generic $< -o $@
 
 test: all
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -74,6 +92,11 @@ release-crest: all
 rebuild-edge: all
 	$(SIGNOFF) sim $(CONFIG) rebuild_edge --corner sf_hot,ff_hot,fs_hot --out build/signoff/rebuild_edge
 
+# The channel's area: the drawn core from the last signoff/lna_core.toml run, the logic as the flow placed
+# it, and the other blocks estimated from their schematics
+area: all
+	$(PYTHON) layout/area.py --report build/signoff/lna_core/report.json --flow-report build/flow/work/logs/sky130hd/pixel_config/base/6_report.json
+
 # The ten-second action-potential train through the model of tt and sf_hot, parameters from the model bench
 REPLAY_CORNERS := tt sf_hot
 replay: all model
@@ -82,32 +105,11 @@ replay: all model
 	$(PYTHON) model/replay.py $(addprefix build/replay/model/spec/model/,$(REPLAY_CORNERS)) --train build/replay/ap_train.txt --out build/replay
 
 # The datasheet's plots from the last sign-off run, a schematic run of chain_ac, the model bench and the replay
+# PYTHON_EXE is the Python that has the klayout module, for the layout's picture.
+PYTHON_EXE ?= python3
 plots: replay
 	$(SIGNOFF) sim $(CONFIG) chain_ac --schematic --samples 0 --out build/signoff/schematic
-	$(PYTHON) doc/plots.py
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build
-
-# pixel_config through the stock ORFS flow on sky130hd (flow/run.sh, about 2 minutes);
-# flow/slack.py reads its reports
-FLOW_FILES := $(filter-out flow/__pycache__,$(wildcard flow/*))
-
-.PHONY: flow
-flow: build/flow/pixel_config.done
-
-build/flow/pixel_config.done: rtl/pixel_config.sv $(FLOW_FILES)
-	rm -f $@
-	flow/run.sh
-	FLOW_RESULTS=build/flow/work/results/sky130hd/pixel_config/base openroad -no_init -exit flow/power.tcl > build/flow/power.rpt
-	touch $@
-
-# The channel's Verilog-A model, compiled for any x86-64 host (OpenVAF's default is the build machine's CPU)
-OPENVAF ?= openvaf
-
-.PHONY: model
-model: build/model/aegnode.osdi
-
-build/model/aegnode.osdi: model/aegnode.va
-	mkdir -p build/model
-	$(OPENVAF) --target_cpu generic $< -o $@

@@ -55,15 +55,18 @@ the row says so. Figures quoted here are in ``doc/datasheet.md`` with the run th
        chain gave 36 to 38 dB.
      - serious
      - vref shield under pad and C1 (1 fF of pad to substrate in the schematic), zero-bias input
-       junctions, C1 = 8 pF, pfet cascodes in the first stage (R2-3). The split of the vss gain
-       between the pad path and the input path, and the string-only coupling run, are not made yet.
-     - rows psrr_vss and psrr_vss_mismatch (30 samples); the split run is listed in
-       ``signoff/pending``
+       junctions, C1 = 8 pF, pfet cascodes in the first stage (R2-3), and later the replica
+       network (B2). The split run puts vss on the pad path and on the input path apart: at
+       fs_hot they give 60.0 and 49.2 dB, 47.5 dB together; at tt 60.0 and 65.8 dB. The
+       string-only coupling is case B2's run.
+     - rows psrr_vss and psrr_vss_mismatch (30 samples);
+       ``signoff sim signoff/aegnode.toml psrr_split --corner fs_hot,tt``, extracted core
    * - 5
      - After settle the LNA creeps to its offset, and the VGA multiplies the creep.
      - serious
-     - Offsets cut as in 1 and 2, the VGA released 0.5 ms after the LNA. Not enough hot: see R2-5.
-     - settle bench at ff_hot in CI (0.5 s); ``make settle-long`` at tt (60 s, not run in CI)
+     - Offsets cut as in 1 and 2, the VGA released 0.5 ms after the LNA. Not enough hot: see R2-5,
+       which the rebuild hold now covers.
+     - settle rows at ff_hot, sf_hot and fs_hot; ``make settle-long`` at tt (not run in CI)
    * - 6
      - A code write steps the VGA output by the LNA's offset times the switched units.
      - serious
@@ -136,26 +139,34 @@ the row says so. Figures quoted here are in ``doc/datasheet.md`` with the run th
    * - R2-4
      - Releasing settle_vga at a signal crest stores the crest as an offset for seconds.
      - serious
-     - Not built: the controller must time the release near the signal's mean, check the
-       column's baseline and repeat the write if it is off. The rule is in the datasheet.
-     - listed in ``signoff/pending``
+     - Confirmed, and kept as a rule for the controller: release near the signal's mean, check
+       the column's baseline and repeat the write if it is off (datasheet, Operation). With a
+       1 mV, 122 Hz tone, a write released at the LNA output's crest stored 0.245 V at tt and
+       0.276 V at sf_hot, the tone's whole column amplitude, against one released at a zero
+       crossing. It stayed above 50 mV for 12.2 s at tt and 84 ms at sf_hot. A settle request
+       released at a zero crossing came back within 4 mV of the zero-crossing write at tt.
+     - ``make release-crest`` (sf_hot with the 70 C holds, tt with the 27 C holds), extracted
+       core; ``tests/test_release_crest.py``
    * - R2-5
      - The VGA is released long before the LNA reaches its hot offset, and the drift clips it.
      - serious
-     - Not fixed: settle_vga must be held until the LNA's remaining drift, times the VGA gain,
-       fits 50 mV. The settle bench's excursion is held to 50 mV in the project's own row
-       ``settle_excursion``, which is open.
-     - settle bench at ff_hot; row settle_excursion in ``signoff/pending``
+     - Fixed by the rebuild hold (case B4): settle_vga stays high after every fall of
+       settle_lna until the LNA's offset has returned. The row ``settle_excursion`` was replaced
+       by the times to record and excursions of case A4; at the hot corners the channel records
+       0.21 s after a request, and the largest excursion is the VGA's own offset (0.212 V).
+     - rows record_after_request and excursion_after_request at ff_hot, sf_hot and fs_hot
    * - N1
      - Found while building: at power-up the strings' inner nodes start uncharged, and at 27 C
        they keep drawing from the LNA input long after the settle sequence. In the function bench
        at tt the LNA output rises about 2 mV/ms from its release to 9 ms, and the VGA output falls
        about 16 mV/ms.
      - serious
-     - Not fixed. The same rule as R2-5 applies: the controller must wait for the drift before
-       recording, or the strings need a faster way to charge.
-     - function bench (the drift is taken out of its gain by a straight line through whole
-       periods); listed in ``signoff/pending``
+     - Handled by the written holds (cases A3 and B1): both switches stay closed from reset
+       until the controller's first request, whose power-up hold charges the wells, and the time
+       to record after power-up is stated at 70 and 27 C. At 70 C it is 0.327 s against the
+       project's 0.3 s (case R4-3), and the 0 C record is not established.
+     - rows record_after_power_up (out of reach, in ``signoff/pending``) and function;
+       ``make settle-long``, ``make settle-cold``
    * - N2
      - Found while building: a thick-oxide VGA settle switch leaks from the VGA input when the
        output swings 0.25 V below vref, its p-well, and raised the THD at ff_hot to 0.82 %.
@@ -203,9 +214,11 @@ the row says so. Figures quoted here are in ``doc/datasheet.md`` with the run th
      - At 70 C the distributed RC of the string's wells gives +1.8 dB of peaking near 10 Hz, which a
        first-order lower band edge in the model would miss.
      - minor
-     - Not built yet: the model must fit its lower edge to the transistors, or carry a
-       second-order section, and be compared near 10 Hz too.
-     - listed with the model in ``signoff/pending``
+     - The model carries each string as its own RC ladder (10 and 14 sections) fitted to the
+       block runs. The peaking on the extracted chain is 2.5 to 2.9 dB at 10 Hz, more than the
+       case's estimate; at code 1111 the model's gain at 10 Hz is within 0.016 dB of the chain
+       and its lower edge within 0.05 % at the hot corners.
+     - model bench, project rows ``model_gain_10hz`` and ``model_f_low``
    * - A1
      - sf, 70 C, 1.7 V: the lower band edge was 5.23 Hz. The thick-oxide LNA settle switch (l = 0.5),
        off, conducted 0.9 pS there, a second pseudo-resistor beside the 1.5 TOhm string.
@@ -301,9 +314,13 @@ the row says so. Figures quoted here are in ``doc/datasheet.md`` with the run th
      - The l = 1 switch conducts 0.39 pS at sf and 70 C with no voltage across it, 59 % of the
        string; the band edge at 70 C rests on the LNA's own rest offset of about 75 to 90 mV.
      - minor
-     - Stated in the datasheet. During the rebuild after a settle request the band edge is
-       higher until the offset returns; that case has not been run.
-     - ``review_rebuild`` in ``signoff/pending``
+     - Run, no change needed. The band edge was read by AC with the voltage across the string
+       and off switch held at 0 to 130 mV, and joined with that voltage's rebuild after the
+       settle bench's request. At sf_hot it is 4.17 Hz with nothing across the switch and
+       3.36 Hz at rest (75 mV). The voltage regains half its rest value 27 ms after the request
+       and 99 % when settle_vga falls at 132 ms. The edge stays under 5 Hz at every hot corner.
+     - ``make rebuild-edge`` (sf_hot, ff_hot, fs_hot), extracted core;
+       ``tests/test_rebuild_edge.py``
    * - R4-3
      - The replica string is driven from vref alone, so its far node is the slowest in the LNA:
        after release it keeps moving, and XCX couples that onto the + input.

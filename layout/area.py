@@ -128,12 +128,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cells", default=str(ROOT / "cells"))
     parser.add_argument("--report", required=True, help="report.json of signoff/lna_core.toml")
-    parser.add_argument("--logic-um2", type=float, required=True, help="pixel_config's core area from the flow")
+    parser.add_argument("--flow-report", required=True, help="6_report.json of pixel_config's flow")
     args = parser.parse_args(argv)
-    figures = json.loads(Path(args.report).read_text())["figures"]
+    figures = json.loads(Path(args.report).read_text()).get("figures", {})
     if "aeg_lna_core.area_um2" not in figures:
         raise NetlistError(f"{args.report} has no aeg_lna_core.area_um2")
-    result = estimate(args.cells, figures["aeg_lna_core.area_um2"], args.logic_um2)
+    metrics = json.loads(Path(args.flow_report).read_text())
+    if "finish__design__core__area" not in metrics:
+        raise NetlistError(f"{args.flow_report} has no finish__design__core__area")
+    result = estimate(args.cells, figures["aeg_lna_core.area_um2"], metrics["finish__design__core__area"])
     print(f"device footprint of the drawn core = {result['core_devices_um2']:.0f} um2, drawn at {result['density']:.2f} times that")
     print(f"device footprint of the other blocks = {result['rest_devices_um2']:.0f} um2")
     for part, area in result["parts"].items():

@@ -46,7 +46,36 @@ def test_unknown_kit_device_fails():
 
 
 def test_missing_report_figure_fails(tmp_path):
-    report = tmp_path / "report.json"
+    report, flow = tmp_path / "report.json", tmp_path / "6_report.json"
     report.write_text('{"figures": {}}')
+    flow.write_text('{"finish__design__core__area": 100}')
     with pytest.raises(area.NetlistError, match="area_um2"):
-        area.main(["--report", str(report), "--logic-um2", "100"])
+        area.main(["--report", str(report), "--flow-report", str(flow)])
+
+
+def test_missing_flow_area_fails(tmp_path):
+    report, flow = tmp_path / "report.json", tmp_path / "6_report.json"
+    report.write_text('{"figures": {"aeg_lna_core.area_um2": 1000}}')
+    flow.write_text('{"finish__design__die__area": 100}')
+    with pytest.raises(area.NetlistError, match="core__area"):
+        area.main(["--report", str(report), "--flow-report", str(flow)])
+
+
+def test_channel_adds_the_drawn_core_the_scaled_rest_and_the_logic(tmp_path):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "case.spice").write_text(CASE + """
+.subckt core a b vss
+XL1 a b vss leaf
+.ends core
+.subckt aeg_lna_wells a vss
+.ends aeg_lna_wells
+.subckt pixel a b vss
+XC a b vss core
+XT a b vss top
+.ends pixel
+""")
+    result = area.estimate(cells, drawn_core_um2=2 * 35.92, logic_um2=50, core="core", top="pixel")
+    assert result["density"] == pytest.approx(2.0)
+    assert result["parts"]["other analog blocks, estimated"] == pytest.approx(2 * (2 * 35.92 + 24.5))
+    assert result["parts"]["channel"] == pytest.approx(2 * 35.92 + 2 * (2 * 35.92 + 24.5) + 50)

@@ -15,6 +15,8 @@ It ports a 5 V, 0.35 um pixel amplifier (the doctoral thesis on CMOS-assisted na
 
 Every block is a hand-written SPICE subcircuit in `cells/`, sized from gm/ID tables that `gmid/` builds from ngspice sweeps.
 The configuration register and settle sequencer `rtl/pixel_config.sv` runs with the transistors in the function bench through ngspice's d_cosim and Icarus.
+The same logic goes through the kit's stock OpenROAD flow for sky130hd (`flow/`).
+A Verilog-A model of the channel (`model/aegnode.va`, compiled by OpenVAF) takes its parameters from LNA and VGA block runs at each corner and carries the long records, such as a ten-second train of action potentials.
 How the blocks work, and why they are sized as they are, is in `doc/datasheet.md`.
 
 ## Results
@@ -41,9 +43,10 @@ The worst of the five corners is given, and the margin is to the specification's
 | VGA loop phase margin, every code | 50 degrees or more | 77.2 degrees | fs_hot, code 0 | 27.2 degrees | vga_loop, extracted core |
 | bias start-up, and 20 mismatch samples | 200 us or less | 20.5 and 21.1 us | ss_cold | 179 us | startup, extracted core |
 | whole pixel with its logic | 200 to 320 V/V | 216.5 V/V (245.9 at tt) | ss_cold | 16.5 V/V | function, extracted core |
-| model against transistors | 5 % or less | | | | not built |
+| model's passband gain against the transistors, 16 codes | 5 % or less | 0.0016 % | tt | 4.998 % | model, model against the extracted core |
 | logic bench, reset test | 0 failures | 0, 0 | Icarus | | logic_bench, logic_reset |
-| logic flow: slack and routing | | | | | not built |
+| routed logic: setup and hold slack, 5 % derate, 50 MHz | 0 ns or more | 4.17 ns, 0.19 ns | slow, fast | 4.17 ns, 0.19 ns | logic_flow, routed layout |
+| routed logic: violations | 0 | 0 | | | logic_flow, routed layout |
 
 The drawn core passes Magic's and KLayout's DRC with no error and matches its schematic in netgen (`signoff run signoff/lna_core.toml`), on 29,100 um2.
 Its extraction against its schematic at 70 C, from the same run and from `signoff sim signoff/aegnode.toml chain_ac chain_psrr --corner ff_hot,sf_hot,fs_hot --schematic`:
@@ -55,25 +58,26 @@ Its extraction against its schematic at 70 C, from the same run and from `signof
 | vss rejection | 50.7 / 47.5 dB | 50.9 / 47.7 dB | 47.5 / 45.9 dB |
 
 Magic gives each string node's joined source and drain to one diode and counts the other diode's drain again, so the extracted string has about 50 % more junction than the drawn one: its leakage drop and offset are lower and its band edge higher.
-The project's own rows (pair symmetry, the hot stage offsets, their mismatch, and the times to record after power-up, a request and a write at the hot corners) are in `doc/datasheet.md`.
+The project's own rows (pair symmetry, the hot stage offsets, their mismatch, the times to record after power-up, a request and a write at the hot corners, and the model's band edge, 10 Hz gain and noise against the transistors) are in `doc/datasheet.md`.
 One is missed: the channel records 0.327 s after power-up at ff_hot against the 0.3 s that the row holds, and it stands in `signoff/pending` with the parts not built yet.
 `doc/design_review.rst` holds the review's cases and the run behind each, `doc/failures.md` the design failures met on the way, and `doc/crossings.md` the runs outside CI at the crossings of the ranges and the long records.
 
 ## Use
 
-The project needs ngspice 45, Icarus Verilog, Yosys, Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, Python with numpy, gdstk and klayout, and the sign-off tool `signoff` on the machine.
+The project needs ngspice 45, Icarus Verilog, Yosys, OpenVAF, OpenROAD with its stock flow under `$FLOW_HOME`, Magic, netgen, KLayout, the sky130A kit under `$PDK_ROOT`, Python with numpy, gdstk and klayout (matplotlib for the plots), and the sign-off tool `signoff` on the machine.
 `signoff` is the project's sign-off: only `SIGNOFF PASS` on the last line of its output is signed off.
 `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which says what is not met or not built yet and why.
 
-Build the tables, the logic and the LNA core's layout (`layout/lna_core.py` writes `build/gds/aeg_lna_core.gds` and `doc/lna_core.png`), then run every bench at every corner, and the drawn core's DRC, LVS and loop:
+`make` builds the gm/ID tables, the logic's simulation models, the LNA core's layout (`build/gds/aeg_lna_core.gds`), the Verilog-A model (`build/model/aegnode.osdi`) and `pixel_config` through the OpenROAD flow (`build/flow/`, about two minutes).
+Then run every bench at every corner, and the drawn core's DRC, LVS and loop:
 
     make signoff
     signoff run signoff/lna_core.toml
 
-Run the tests of the project's own measurements, bench generator and logic:
+Run the tests of the project's own measurements, bench generator, model, flow reader and logic:
 
     make test
 
-Records too long for CI are make targets, and their results are in `doc/crossings.md`: `make settle-long` runs the settle bench at the typical corner from empty wells with 100 s windows, `make settle-cold` at ss_cold with 30 min windows, and `make crossings` each block's shortest bench at the crossings of the ranges that no corner covers.
+Records too long for CI are make targets, and their results are in `doc/crossings.md` and `doc/datasheet.md`: `make settle-long` runs the settle bench at the typical corner from empty wells with 100 s windows, `make settle-cold` at ss_cold with 30 min windows, `make crossings` each block's shortest bench at the crossings of the ranges that no corner covers, `make release-crest` and `make rebuild-edge` the two settle rules of the datasheet, `make replay` a ten-second action-potential train through the model, and `make area` the channel's area.
+`make plots` draws the datasheet's plots from the last sign-off run.
 `.ci/run` installs what the project uses, builds everything from source, runs the tests and both sign-off configurations, and prints `signoff/pending`.
-On a clean clone with an empty HOME it took 5 min 10 s on 8 cores, 4 min 34 s of it the two sign-off runs (SIGNOFF OPEN for `aegnode`, SIGNOFF PASS for `lna_core`).

@@ -3,13 +3,14 @@
 Aegnode records the membrane potential of one cell through a 1 pF nanoelectrode and drives it, amplified about 250 times, onto a column line.
 The electrode's double-layer capacitance couples the signal onto the pad, C1 (8 pF) carries it into a capacitive-feedback LNA, and a 4-bit variable-gain stage and a pfet source follower follow.
 Both stages set their gain with capacitor ratios and their lower band edge with a pseudo-resistor: a string of anti-parallel pfet diodes across the feedback capacitor.
-The channel runs from one supply of 1.7 to 1.9 V at 0 to 70 C on SKY130 and draws about 11 uW.
+A small configuration register and settle sequencer (`pixel_config`) sets the gain code and shorts each string while the channel settles.
+The channel runs from one supply of 1.7 to 1.9 V at 0 to 70 C on SKY130 and draws about 11 uW with its configuration clock stopped.
 
-Every figure below is from `signoff run signoff/aegnode.toml` on the committed design, with code 1111 and referred to the electrode's source unless the row says otherwise.
+Unless a row says otherwise, every figure is from `signoff run signoff/aegnode.toml` on the committed design, with code 1111 and referred to the electrode's source.
 The LNA core is drawn, and every bench simulates its C-only extraction; the other blocks are schematics with estimated wire loads.
 The corners are tt (1.8 V, 27 C), ss_cold (slow, 1.7 V, 0 C, resistors and capacitors high), ff_hot (fast, 1.9 V, 70 C), and sf_hot and fs_hot (skewed, 1.7 V, 70 C), the hot ones with resistors and capacitors low; some rows add 0 and 70 C at each corner.
 
-## Ports
+## Pins
 
 | Port of `aeg_pixel` | Direction | Function |
 |---|---|---|
@@ -21,7 +22,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (slow, 1.7 V, 0 C, resistors and capac
 | sel | input | high connects the follower to the column |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
-`pixel_config` drives g0 to g3 and the two settle lines from a 500 kHz configuration clock.
+`pixel_config` drives g0 to g3 and the two settle lines from the array's 500 kHz configuration clock.
 
 | Port of `pixel_config` | Direction | Function |
 |---|---|---|
@@ -34,8 +35,14 @@ The corners are tt (1.8 V, 27 C), ss_cold (slow, 1.7 V, 0 C, resistors and capac
 | settle_lna | output | high from reset until the first settle request, then for the LNA hold after every request |
 | settle_vga | output | high while settle_lna is high and for the longer of the rebuild and write holds after it falls; a code write raises it and restarts its count with the longer of the write hold and the one running |
 
-Reset closes both switches and keeps them closed, so the controller writes the three holds for its temperature and then sends the first settle request, whose LNA hold is the power-up hold.
-It can write a shorter LNA hold for later requests once the first has started, because each length is taken when its count starts.
+## Operation
+
+### Power-up
+
+Hold rst_n low until the supply and vref are up.
+Reset closes both settle switches and keeps them closed, so the controller writes the three holds for its temperature and then sends the first settle request, whose LNA hold is the power-up hold.
+During that hold the strings' floating wells charge from 0 V to about vref through the diodes themselves, which takes milliseconds at 70 C and about a minute at 0 C.
+The controller can write a shorter LNA hold for later requests once the first has started, because each length is taken when its count starts.
 The reset values (2^9, 2^16 and 2^9 cycles) are the 70 C holds.
 
 | Hold, cycles of 500 kHz | 70 C | 27 C | 0 C |
@@ -45,6 +52,12 @@ The reset values (2^9, 2^16 and 2^9 cycles) are the 70 C holds.
 | rebuild hold | 2^16 (131 ms) | 2^22 (8.4 s) | 2^28 (9 min) |
 | write hold | 2^9 (1 ms) | 2^9 | 2^9 |
 
+### Settle requests and writes
+
+A settle request erases the LNA's rest offset, which then returns through its string.
+settle_vga therefore stays high after every fall of settle_lna for the rebuild hold, so that the VGA does not multiply that return.
+A code write moves units of the VGA's input bank between the LNA output and vref, which would step the VGA output by the LNA's offset times the switched units, so every write raises settle_vga for the write hold.
+
 | Time to record (column within 50 mV of its final level) | 70 C | 27 C | 0 C |
 |---|---|---|---|
 | after reset release | 0.33 s | 78 s | not established |
@@ -52,67 +65,129 @@ The reset values (2^9, 2^16 and 2^9 cycles) are the 70 C holds.
 | after a gain write | 0.09 s | 2.9 s | not established |
 
 The 70 C figures are the settle rows at ff_hot, sf_hot and fs_hot (worst of the three), with the wells preset charged.
-The 27 C figures are from `make settle-long` (tt, from empty wells, 100 s windows) and the 0 C attempt is `make settle-cold`; `doc/crossings.md` gives both runs.
-At 0 C the column did not stay within 50 mV in 30 min windows, and the baseline that ngspice gives there moves with its current tolerance, so no 0 C time to record is stated.
+The 27 C figures are from `make settle-long` (tt, from empty wells, 100 s windows) and the 0 C runs from `make settle-cold`; `doc/crossings.md` gives both.
+At 0 C the column did not stay within 50 mV in 30 min windows, with ngspice's default current tolerance or with 1e-18 A, and in every run the LNA output settled near 0.70 V after its release, a rest level that the simulated leakage does not explain.
+So no 0 C time to record is stated.
 The + input is held at vref only by its settle switch, whose off channel conducts almost nothing when cold, so a 0 C controller should repeat settle requests rather than rely on one long hold.
+
+### Releasing settle_vga
+
+One rule is not carried out by the logic and must be kept by the array's controller: settle_vga must be released near the signal's mean.
+At its release the VGA's input capacitors hold the LNA output of that instant, so the column's baseline moves by the LNA's distance from its mean times the VGA gain.
+With a 1 mV, 122 Hz tone at the source and code 1111, a write released at the LNA output's crest moved the column by the tone's whole amplitude, 0.245 V at tt and 0.276 V at sf_hot, against a write released at a zero crossing.
+That offset drains through the VGA string and stayed above 50 mV for 12.2 s at tt and 84 ms at sf_hot.
+A settle request released at a zero crossing put the column within 4 mV of the zero-crossing write at tt (9 mV at sf_hot).
+The controller should release at a quiet moment or at a zero crossing of a known tone, compare the column's mean over whole periods with its baseline, and repeat the write if they differ by more than 50 mV.
+The figures are from `make release-crest` on the extracted core.
 
 ## Results
 
-From the run of the committed design (`build/signoff/aegnode/spec/table.md` after `make signoff`), with the LNA core extracted.
+Each row of the specification, with the worst of the five corners and its margin to the limit.
+The source says whether the figure comes from the model, the schematic or an extracted layout: "extracted core" means the chain with the drawn LNA core's C-only extraction and the other blocks' schematics.
 
-| Row | Limit | Worst | Where | Range over runs |
-|---|---|---|---|---|
-| passband gain at 100 Hz | 200 to 320 V/V | 217.1 | ss_cold | 217.1 to 283.6 |
-| upper -3 dB frequency, 0 and 70 C | 5 kHz or more | 10.7 kHz | ss_cold at 70 C | 10.7 to 14.8 kHz |
-| lower -3 dB frequency at 70 C | 5 Hz or less | 3.37 Hz | sf_hot | 2.49 to 3.37 Hz |
-| lower -3 dB frequency at 70 C, 20 mismatch samples at sf_hot | 5 Hz or less | 3.39 Hz | sf_hot | |
-| input noise, 1 Hz to 5 kHz | 50 uVrms or less | 45.7 | sf_hot | 12.5 to 45.7 |
-| vdd rejection at 100 Hz | 40 dB or more | 55.5 dB | ss_cold | 55.5 to 61.7 |
-| vss rejection at 100 Hz | 40 dB or more | 47.5 dB | fs_hot | 47.5 to 60.0 |
-| vdd and vss rejection, 30 mismatch samples at tt | 40 dB or more | 58.5, 60.0 dB | tt | |
-| THD of 1 mV at 100 Hz | 1 % or less | 0.193 % | tt | 0.120 to 0.193 |
-| THD, 10 mismatch samples at ss_cold | 1 % or less | 0.123 % | ss_cold | |
-| power at tt | 15 uW or less | 10.6 uW | tt | |
-| LNA loop phase margin, switch open and closed | 50 degrees or more | 59.9 | fs_hot | 59.9 to 68.5 |
-| drawn core's loop alone, `signoff/lna_core.toml` | 50 degrees or more | 61.8 | fs_hot | |
-| VGA loop phase margin, every code | 50 degrees or more | 77.2 | fs_hot, code 0 | 77.2 to 90.3 |
-| bias start-up, 10 us and 1 ms ramps | 200 us or less | 20.5 us | ss_cold | 0 to 20.5 |
-| bias start-up, 20 mismatch samples at ss_cold | 200 us or less | 21.1 us | ss_cold | |
-| whole pixel with its logic from a supply ramp | 200 to 320 V/V | 216.5 | ss_cold | 216.5 to 283.0 (245.9 at tt) |
-| model against transistors | 5 % or less | not built | | |
-| logic bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | |
-| logic slack and routing | | not built | | |
+| Row | Limit | Worst | Corner | Margin | Bench, source |
+|---|---|---|---|---|---|
+| passband gain at 100 Hz | 200 to 320 V/V | 217.1 and 283.6 V/V | ss_cold, sf_hot | 17.1 and 36.4 V/V | chain_ac, extracted core |
+| upper -3 dB frequency, 0 and 70 C | 5 kHz or more | 10.7 kHz | ss_cold at 70 C | 5.7 kHz | chain_ac, extracted core |
+| lower -3 dB frequency at 70 C | 5 Hz or less | 3.37 Hz | sf_hot | 1.63 Hz | chain_ac, extracted core |
+| lower -3 dB frequency at 70 C, 20 mismatch samples | 5 Hz or less | 3.39 Hz | sf_hot | 1.61 Hz | chain_ac, extracted core |
+| input noise, 1 Hz to 5 kHz | 50 uVrms or less | 45.7 uVrms | sf_hot | 4.3 uVrms | chain_noise, extracted core |
+| vdd rejection at 100 Hz | 40 dB or more | 55.5 dB | ss_cold | 15.5 dB | chain_psrr, extracted core |
+| vss rejection at 100 Hz | 40 dB or more | 47.5 dB | fs_hot | 7.5 dB | chain_psrr, extracted core |
+| vdd and vss rejection, 30 mismatch samples at tt | 40 dB or more | 58.5 and 60.0 dB | tt | 18.5 dB | chain_psrr, extracted core |
+| THD of 1 mV at 100 Hz | 1 % or less | 0.193 % | tt | 0.81 % | chain_thd, extracted core |
+| THD, 10 mismatch samples at ss_cold | 1 % or less | 0.123 % | ss_cold | 0.88 % | chain_thd, extracted core |
+| power, configuration clock stopped | 15 uW or less | 10.6 uW | tt | 4.4 uW | power, extracted core |
+| LNA loop phase margin, switch open and closed | 50 degrees or more | 59.9 degrees | fs_hot | 9.9 degrees | lna_loop, extracted core |
+| drawn core's loop alone (`signoff/lna_core.toml`) | 50 degrees or more | 61.8 degrees | fs_hot | 11.8 degrees | core_loop, extracted core |
+| VGA loop phase margin, every code | 50 degrees or more | 77.2 degrees | fs_hot, code 0 | 27.2 degrees | vga_loop, extracted core |
+| bias start-up, 10 us and 1 ms ramps | 200 us or less | 20.5 us | ss_cold | 179.5 us | startup, extracted core |
+| bias start-up, 20 mismatch samples at ss_cold | 200 us or less | 21.1 us | ss_cold | 178.9 us | startup, extracted core |
+| whole pixel with its logic, at tt alone and at every corner | 200 to 320 V/V | 216.5 V/V (245.9 at tt) | ss_cold | 16.5 V/V | function, extracted core |
+| model's passband gain against the transistors, 16 codes | 5 % or less | 0.0016 % | tt | 5.0 % | model, model against the extracted core |
+| logic bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | | logic_bench, logic_reset, RTL |
+| setup and hold slack of the routed logic, 5 % derate, clock at 50 MHz | 0 ns or more | 4.17 ns, 0.19 ns | slow, fast | 4.17 ns, 0.19 ns | logic_flow, routed layout |
+| violations left after routing | 0 | 0 | | | logic_flow, routed layout |
 
 Stretch rows, printed and gating nothing: the lower corner at 70 C is 3.37 Hz against 1 Hz, and the noise 45.7 against 30 uVrms.
 
+The power row stops the configuration clock.
+With the array's 500 kHz clock running and the bus idle, the routed `pixel_config` draws 2.0 uW more at the typical corner (1.2 uW in its registers' clock pins and 0.8 uW in the clock tree), 12.6 uW in all; this is OpenSTA's estimate on the flow's routed netlist and parasitics (`flow/power.tcl`, written to `build/flow/power.rpt` by `make flow`).
+The figure also leaves out the configuration register's own leakage (2 nW by the same estimate).
+
 The project's own rows hold the design to budgets that the specification leaves to it.
 
-| Project row | Limit | Worst | Where |
-|---|---|---|---|
-| diode pair, current at +100 mV over that at -100 mV | 0.9 to 1.1 | 1.0028 | ss_cold |
-| LNA output offset from vref at 70 C, and over 20 mismatch samples at ff_hot | 130 mV or less | 89.4, 86.3 mV | fs_hot, ff_hot |
-| VGA output offset from vref at 70 C, and over 20 mismatch samples at fs_hot | 250 mV or less | 219.1, 239.1 mV | ss_cold, fs_hot |
-| time to record after power-up, 70 C holds | 0.3 s or less | 0.327 s, missed | ff_hot |
-| time to record after a settle request | 0.3 s or less | 0.210 s | ff_hot |
-| time to record after a gain write | 0.12 s or less | 0.095 s | sf_hot |
-| largest distance from the final level after power-up, a request and a write | 0.3 V or less | 0.211, 0.212, 0.226 V | fs_hot, sf_hot |
+| Project row | Limit | Worst | Corner | Margin | Bench, source |
+|---|---|---|---|---|---|
+| diode pair, current at +100 mV over that at -100 mV | 0.9 to 1.1 | 1.0028 | ss_cold | 0.097 | pair, schematic |
+| LNA output offset from vref at 70 C | 130 mV or less | 89.4 mV | fs_hot | 40.6 mV | chain_ac, extracted core |
+| the same, 20 mismatch samples at ff_hot | 130 mV or less | 86.3 mV | ff_hot | 43.7 mV | chain_ac, extracted core |
+| VGA output offset from vref at 70 C | 250 mV or less | 219.1 mV | ss_cold at 70 C | 30.9 mV | chain_ac, extracted core |
+| the same, 20 mismatch samples at fs_hot | 250 mV or less | 239.1 mV | fs_hot | 10.9 mV | chain_ac, extracted core |
+| time to record after power-up, 70 C holds | 0.3 s or less | 0.327 s, missed | ff_hot | -0.027 s | settle, extracted core |
+| time to record after a settle request | 0.3 s or less | 0.210 s | ff_hot | 0.090 s | settle, extracted core |
+| time to record after a gain write | 0.12 s or less | 0.095 s | sf_hot | 0.025 s | settle, extracted core |
+| largest distance from the final level after power-up, a request and a write | 0.3 V or less | 0.211, 0.212, 0.226 V | fs_hot, sf_hot | 0.074 V | settle, extracted core |
+| model's lower -3 dB frequency against the transistors at 70 C | 1 % or less | 0.041 % | fs_hot | 0.96 % | model, model against the extracted core |
+| model's gain at 10 Hz against the transistors | 0.1 dB or less | 0.015 dB | sf_hot | 0.085 dB | model, model against the extracted core |
+| model's input noise against the transistors | 5 % or less | 1.72 % | sf_hot | 3.28 % | model, model against the extracted core |
 
 The distance after each event is the VGA's own hot offset, held against its rest level while settle_vga is high, not clipping.
-The time to record after power-up misses by 27 ms: after release the replica string's far node still moves towards its rest level, and the VGA multiplies what it couples onto the + input (`doc/failures.md`).
+The time to record after power-up misses by 27 ms: after release the replica string's far node still moves towards its rest level, and the VGA multiplies what it couples onto the + input.
+Power-up holds of 2^14, 2^15 and 2^16 cycles gave 0.326, 0.328 and 0.356 s at ff_hot, so the row stands as out of reach in `signoff/pending` (`doc/failures.md`).
 
 At sf_hot the noise splits into 29.6 uVrms from the LNA string, 12.5 from the replica network, 19.4 from the settle switches' junctions, 4.1 from the VGA string and 25.6 from everything else (op-amps, wells, resistors), as chain_noise prints them.
 At tt the total is 13.1 uVrms, almost all of it the op-amps.
 
+## Curves
+
+Every plot is drawn by `doc/plots.py` (`make plots`) from the last `signoff run signoff/aegnode.toml`, a schematic run of chain_ac (`--schematic`), and `make replay`.
+
 ![Gain from the electrode's source at the five corners](chain_gain.png)
 
-The plot is made by `doc/plots.py` from the chain_ac decks of the last run.
+The chain's gain at code 1111, extracted core (solid) and all-schematic chain (dashed), from the chain_ac decks.
+At 70 C the strings' distributed RC lifts the gain near 10 Hz by 2.5 to 2.9 dB above the passband (model bench).
 Below 10 mHz the curves show the electrode's own 10 TOhm leak: under about 2 mHz the pad follows the source resistively rather than through the 1 pF, so the gain rises above the passband before the LNA's high-pass takes over.
 At 0 C this makes a peak of about five times the passband gain near 1 mHz.
+At 0 and 27 C the extracted and schematic curves part below 1 Hz, because the extracted string has more junction than the drawn one (see the layout section) and so a lower resistance.
+
+![Input noise density](noise.png)
+
+The input noise density from the chain_noise decks, referred to the electrode's source.
+When hot, the strings' and switches' junction noise dominates below about 1 kHz.
+
+![Gain per code, model against transistors](gain_code.png)
+
+The model bench's gain at 100 Hz at each of the 16 codes, transistor chain against the model, at the five corners.
+The model's parameters come from LNA and VGA block runs at codes 0000 and 1111 only.
+
+![A ten-second action-potential train through the model](replay.png)
+
+`make replay`: a synthetic train (`tests/cases/ap_train.py`, fixed seed) of cardiomyocyte-like beats for 5 s and neuron-like spikes for 5 s, about 1 mV at the source with a baseline wander below 1 Hz, through the model in the bench fixture at tt and sf_hot.
+At 27 C the lower band edge (0.08 Hz) passes the beats' plateaus and the wander; at 70 C the 3.4 Hz edge turns each plateau into a spike and its overshoot and removes the wander.
+The column's largest excursion over its mean is 240 V/V times the source's largest spike at tt and 259 V/V at sf_hot.
 
 ![The whole pixel with its logic at tt](function.png)
 
 The function bench at tt: reset, the holds written through the logic, the first settle request, a write of 0000 and one of 1111, then a 1 mV, 1 kHz tone.
 The wells start preset to vref, so the drift that empty wells would cause after power-up is left to the settle records.
+
+![The LNA core](lna_core.png)
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| LNA core (op-amp, C1, C2, string, settle switch, replica network), drawn | 29,100 um2 (180.8 by 160.9 um) | signoff's `aeg_lna_core.area_um2` |
+| other analog blocks (bias 8,900, VGA 3,300, follower and select 200 um2) | 12,500 um2, estimated | `make area` |
+| `pixel_config` as the flow placed it (core area, 40 % utilisation) | 8,700 um2 | `make flow` |
+| whole channel | 50,200 um2, about 224 by 224 um | |
+
+The first-generation site was 126 by 126 um, about 15,900 um2, for the amplifier, a stimulator and a 10-bit site memory (the doctoral thesis on CMOS-assisted nanoelectrode arrays, chapter 4), so this channel alone is 3.2 times that area, and the drawn LNA core 1.8 times it.
+`make area` estimates each undrawn block from its schematic: every device's drawn footprint with its spacing, scaled by the ratio of the drawn core's area to its own devices' footprint (1.77).
+The estimate is rough, because the drawn core is mostly MIM capacitors, which pack better than small transistors.
+The 8 pF C1, the 2.3 pF of the replica network and the 6.3 pF compensation capacitor take most of the core, the bias block's 2.3 MOhm of poly resistor most of the rest.
+For a denser array the bias and the configuration logic can serve a column or the whole array rather than each pixel, which would bring the channel near 33,000 um2.
 
 ## Design
 
@@ -128,7 +203,11 @@ The settle switch across C2 is a thick-oxide nfet (nfet_g5v0d10v5, w0.42/l1) in 
 Its junction on the op-amp input therefore has no bias, carries no leakage, and makes only 2q(If + Ir) of noise.
 That noise is about a quarter of a thin-oxide switch's at 70 C, because the thick-oxide junction saturates at 16 fA against 71 fA.
 It is 1 um long because its off channel sits across the string: at l = 0.5 it conducted 0.9 pS at sf and 70 C and raised the band edge to 5.2 Hz.
-Even at l = 1 it conducts 0.39 pS at sf and 70 C with no voltage across it, so the band edge at 70 C relies on the LNA's rest offset of about 75 to 90 mV, and it is higher while that offset rebuilds after a settle request.
+Even at l = 1 it conducts 0.39 pS at sf and 70 C with no voltage across it, so the band edge at 70 C relies on the LNA's rest offset of about 75 to 90 mV.
+`make rebuild-edge` holds the voltage across the string at 0 to 130 mV, reads the band edge at each, and follows that voltage after a request.
+At sf_hot the edge is 4.17 Hz with nothing across the switch, 3.68 Hz at 25 mV and 3.36 Hz at the rest value of 75 mV.
+The voltage is back to half its rest value 27 ms after the request and to 99 % when settle_vga falls 132 ms after it, so the column never records with the higher edge.
+The edge stays under 5 Hz at every hot corner (at most 3.57 Hz at ff_hot and 3.14 Hz at fs_hot) on the extracted core, and reaches 4.00 Hz on the schematic at sf_hot.
 
 At 70 C the string's floating wells couple vss into the op-amp's input like a 7.5 fF capacitor (bench string_vss at fs_hot), against the 0.87 pF that carries the signal.
 The op-amp's + input therefore sees a replica of that network: a second string of ten pairs from vref, with its own wells, coupled onto the + input by one 40 fF unit, and 58 units (2.3 pF) from the + input to vref.
@@ -139,15 +218,20 @@ The coupling unit keeps the copy's own leakage drop (about 100 mV at 70 C) off t
 ### Layout of the LNA core
 
 `layout/lna_core.py` draws the core with gdstk (`make layout`), 180.8 by 160.9 um, 29,100 um2 by signoff's count.
-
-![The LNA core](lna_core.png)
-
+It passes Magic's and KLayout's DRC with no error and matches its schematic in netgen (`signoff run signoff/lna_core.toml`).
 C1's 200 units and C2 sit in one array inside a ring of dummy units, over a local-interconnect vref shield; C2 sits at the array's top edge inside eight dummies, so that out leaves the array without passing a C1 plate.
 The top plates (inn) are joined by a metal4 mesh, and every piece of inn and of the + input runs between vref lines of its own level, because Magic sends a wire's edge field to the substrate even over a shield.
 The input pair is a common-centroid array with dummies in its own n-well, the load mirror's series devices are interleaved finger by finger, and the compensation capacitor lies over the mirror.
 The two strings lie side by side above the array, one well per node, with vref lines between them, and each switch has its own p-well and deep n-well.
 The wells' junctions are not layout devices in the kit's Magic rules, so `cells/aeg_lna_wells.spice` places them on the core's labelled ports at the drawn sizes.
-The original site was 126 by 126 um for the whole pixel, so the drawn LNA core alone is already 1.8 times that; the 8 pF C1, the 2.3 pF of the replica and the 6.3 pF compensation capacitor take most of it.
+
+| Figure at 70 C | ff_hot extracted / schematic | sf_hot | fs_hot |
+|---|---|---|---|
+| LNA output offset | 83.9 / 108.0 mV | 75.0 / 96.9 mV | 89.4 / 114.9 mV |
+| lower -3 dB frequency | 3.29 / 3.09 Hz | 3.37 / 3.14 Hz | 3.15 / 2.97 Hz |
+| vss rejection | 50.7 / 47.5 dB | 50.9 / 47.7 dB | 47.5 / 45.9 dB |
+
+Magic gives each string node's joined source and drain to one diode and counts the other diode's drain again, so the extracted string has about 50 % more junction than the drawn one: its leakage drop and offset are lower and its band edge higher.
 
 ### VGA
 
@@ -162,33 +246,62 @@ Its gate-source voltage is 0.47 V at ss_cold, and during the THD run's peaks its
 The select switch is a transmission gate with its own kit inverter.
 The bias network holds 250 nA in a w2/l4 pfet unit within 10 % over the corners and, loaded by the whole pixel, starts within 20 us of a supply ramp.
 
-### Operation
+### Configuration logic
 
-Hold rst_n low until the supply and vref are up.
-Reset closes both settle switches and keeps them closed; the controller writes the three holds for its temperature (table above) and then sends a settle request, whose LNA hold is the power-up hold that charges the wells.
-settle_vga stays high after every fall of settle_lna for the rebuild hold, while the LNA's rest offset returns through its string, and after every write for the write hold, because a code change moves units between the LNA output and vref and steps the VGA output by the LNA's offset times the switched units.
-One rule is not carried out by the logic and must be kept by the array's controller: release settle_vga near the signal's mean and repeat the write if the column's baseline is off.
+`pixel_config` is taken from RTL to a routed layout by the kit's stock OpenROAD flow on sky130hd (`make flow`, about two minutes).
+Yosys reads the SystemVerilog through its slang front end and maps it to 456 cells, 59 of them registers.
+The flow places the cells on a 98.6 by 98.6 um die (8,678 um2 core, 3,896 um2 of cells), builds a clock tree of clkbuf_4 and routes the block.
+Timing is repaired and checked at a slow corner (ss, 1.60 V, 100 C) and a fast one (ff, 1.95 V, -40 C), which bracket the channel's range, with a 5 % early and late derate and the clock timed at 50 MHz, 100 times the array's 500 kHz.
+The bus inputs arrive 1 to 6 ns after the clock edge, and the outputs must be settled 4 ns before the next one.
+On the routed layout with its extracted parasitics the worst setup slack is 4.17 ns at the slow corner and the worst hold slack 0.19 ns at the fast corner, and the router leaves no violation.
+The slowest path is the 32-bit hold counter's carry chain, which would allow 63 MHz.
+
+### Model
+
+`model/aegnode.va` is the channel as a Verilog-A model with the ports of `aeg_pixel`, compiled by OpenVAF (`make model`), so that a bench can put it in place of the transistors in the same fixture.
+Each stage is written as its parts: the input capacitors (C1 from the pad, or C0 and k Cu from the LNA output), the feedback capacitor, the string as a ladder of equal sections with a well at each inner node, the settle switch as a conductance, and a one-pole op-amp.
+Its gain at code k is therefore the LNA's gain from the pad times (C0 + k Cu)/C2' times the follower's gain.
+Its noise is white and 1/f voltage noise at the LNA's input, the string's sections, and a white current for the switches' junctions.
+The model bench (`model/bench.py`, a command bench run at every corner) takes the parameters from one run of the LNA block and one of the VGA block at codes 0000 and 1111, then compares the model with the transistor chain at all 16 codes and at code 1111 over frequency and noise.
+
+| Figure, model against transistors | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| largest gain error over the 16 codes | 0.0016 % | 0.0003 % | 0.0005 % | 0.0005 % | 0.0003 % |
+| lower -3 dB frequency, model / chain | 0.0781 / 0.0779 Hz | 0.31 / 0.31 mHz | 3.292 / 3.291 Hz | 3.367 / 3.367 Hz | 3.155 / 3.153 Hz |
+| gain at 10 Hz, error | 0.0001 dB | 0.0001 dB | 0.014 dB | 0.015 dB | 0.011 dB |
+| input noise, model / chain | 12.97 / 13.07 uVrms | 12.37 / 12.51 | 44.87 / 45.61 | 44.88 / 45.67 | 44.89 / 45.62 |
+| upper -3 dB frequency, model / chain | 12.72 / 12.20 kHz | 12.08 / 11.67 | 12.98 / 12.49 | 12.55 / 12.05 | 14.17 / 13.63 |
+
+Each block's gain at 100 Hz is the model's by construction, so the comparison tests that the blocks add up to the chain (pad divider, loading, follower) and that the gain follows the code between 0000 and 1111.
+The upper edge is about 4 % high because each op-amp is one pole, and the VGA's noise is left out, which puts the model 0.8 to 1.7 % under the chain.
+The model draws no current from vdd or vref, and its offsets are the block runs' operating points, which use the operating-point helpers below 50 C.
 
 ## Changes from the 5 V original
 
 The original is the first-generation pixel of the doctoral thesis on CMOS-assisted nanoelectrode arrays (chapter 4): a 0.35 um, 5 V process, 12 uW a site, a passband gain near 180 to 400 V/V from the nanowire node and a lower band edge of 0.05 to 0.1 Hz.
 
-| Change | Reason | Run behind it |
+| Change | Reason | Simulation behind it |
 |---|---|---|
-| 1.8 V supply, vref 0.45 V, pfet_01v8_lvt follower | the follower's Vgs and the op-amps' stacks must fit 1.7 V | chain_thd ``source_vsd_min_v`` at ss_cold; THD rows |
-| C1 = 8 pF, C2 = 40 fF | the pseudo-resistor's drop grows as the square of its length; a larger C2 needs fewer pairs | chain_ac offsets and f_low at 70 C |
-| strings sized at 70 C (10 and 14 pairs) | the diodes' resistance falls about 100 times from 27 to 70 C, so the hot corner sets the band edge | pair bench, chain_ac f_low at 70 C |
-| settle switches in an isolated p-well at vref; thick oxide on the LNA | a biased junction on the LNA input leaks into the string; a thin-oxide junction's noise was 38 uVrms at ff_hot | chain_noise parts at ff_hot (38.3 uVrms before, 19.4 after) |
-| pfet cascodes in the op-amps' first stage | the pair's drain-gate capacitance otherwise couples vss into the LNA input | psrr_vss rows |
-| compensation to the cascode's source | plain Miller compensation left 8 degrees with the settle switch closed | lna_loop, vga_loop |
+| 1.8 V supply, vref 0.45 V, pfet_01v8_lvt follower with its body on its source | the follower's Vgs and the op-amps' stacks must fit 1.7 V | chain_thd: the follower's current source keeps 0.56 V at ss_cold, and THD is 0.193 % or less |
+| C1 = 8 pF, C2 = 40 fF | the pseudo-resistor's drop grows as the square of its length, and a larger C2 needs fewer pairs | chain_ac at 70 C: LNA offset 89.4 mV at most against the 130 mV budget, f_low 3.37 Hz |
+| strings sized at 70 C (10 and 14 pairs) | a pair's resistance falls about 100 times from 27 to 70 C, so the hot corner sets the band edge | pair bench (16 TOhm at 27 C, 0.15 TOhm at 70 C), f_low at 70 C |
+| settle switches in an isolated p-well at vref, thick oxide on the LNA, l = 1 | a biased junction on the LNA input leaks into the string; a thin-oxide junction's noise was 38.3 uVrms at ff_hot; at l = 0.5 the off channel raised f_low to 5.23 Hz at sf_hot | chain_noise: switches' part 38.3 uVrms before, 19.4 uVrms now; chain_ac at sf_hot: 5.23 Hz before, 3.37 Hz now |
+| thin-oxide VGA settle switch | a thick-oxide switch leaked on the VGA's troughs | chain_thd at ff_hot: 0.82 % with thick oxide, 0.19 % with thin |
+| pfet cascodes in the op-amps' first stage, gates on vref | the pair's drain-gate capacitance otherwise couples vss into the LNA input | chain_psrr: vss rejection 47.5 dB or more at five corners |
+| compensation to the cascode's source | plain Miller compensation left 8 degrees with the settle switch closed | lna_loop: 59.9 degrees or more, switch open and closed |
 | replica of the string's well network on the LNA's + input | the hot wells alone leave about 1.6 dB of vss rejection at fs_hot | chain_psrr at fs_hot: 41.8 dB on the schematic before, 47.5 dB on the extracted core after |
-| holds written by the controller, switches closed from reset | the wells charge from 0 V through the diodes, minutes at 0 C | settle rows at the hot corners, `make settle-long` |
+| holds written by the controller, switches closed from reset | the wells charge from 0 V through the diodes, minutes at 0 C; with fixed short holds the column sat at a rail for seconds | function at fs_hot: 120.9 V/V before, 216.5 to 283.0 V/V at the five corners now; settle rows, `make settle-long` |
+| bias with a diode's Vgs across 2.3 MOhm of res_high_po and an lvt mirror | a PTAT current follows the resistor's corners; a pfet_01v8 diode left the wide devices no headroom at ss, 0 C | startup: 20.5 us at ss_cold; bias current within 10 % over the corners |
+| the 10-bit site memory becomes `pixel_config`, a register and settle sequencer with written holds | the settle switches need timed holds that suit every temperature | logic_bench, logic_reset, function; logic_flow: 4.17 ns setup and 0.19 ns hold slack, no violation |
 | gain referred to the electrode's source | the specification's rows include the electrode's division | every chain bench |
 
 ## Benches and their limits of use
 
-Every bench is a plain ngspice deck in `benches/`, run by `signoff` at each corner.
+Every bench is a plain ngspice deck in `benches/`, run by `signoff` at each corner, except the model bench and the logic benches, which are commands.
 The small-signal benches (chain_ac, chain_noise, chain_psrr, the loop benches) and chain_thd add a resistor across each diode pair for the operating point only, because ngspice cannot settle the string nodes below about 50 C; `doc/failures.md` gives the reason and the values.
+So the cold offsets that these benches print are the helpers', not the strings' own.
 chain_noise adds the junction noise that ngspice leaves out: 2q(If + Ir) for every diode pair and for the settle switches' junctions on the op-amp inputs, from replica junctions at the corner.
-The function bench runs `pixel_config` in d_cosim from a 50 kHz clock, to cut its run time, and writes holds of 2^4 and 2^5 of its cycles (0.32 and 0.64 ms); the logic bench checks the product at 500 kHz. It and the settle bench start with the strings' wells preset to vref, their level with the switches closed, because charging them from 0 V takes about a minute at 0 C.
-The power figure stops the configuration clock and counts the kit inverters that drive the switches, not the configuration register's own leakage or a clock's switching (about 0.1 to 0.3 uW more).
+ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure is from .noise with the switches open.
+The function bench runs `pixel_config` in d_cosim from a 50 kHz clock, to cut its run time, and writes holds of 2^4 and 2^5 of its cycles (0.32 and 0.64 ms); the logic bench checks the product at 500 kHz.
+It and the settle bench start with the strings' wells preset to vref, their level with the switches closed, because charging them from 0 V takes about a minute at 0 C.
+The release and rebuild runs (`make release-crest`, `make rebuild-edge`) use ngspice's gear integration, because the trapezoidal rule let the closed VGA loop ring at their long steps.

@@ -189,3 +189,11 @@ The settle row record_after_power_up (0.3 s or less at the hot corners) was met 
 The bench presets the wells to vref, their level with the settle switches closed, but no switch shorts the replica string: its far node, on the coupling unit, rests about 100 mV below vref at 70 C and only moves there after release, and the coupling unit puts a fifty-eighth of that on the + input, which the LNA and VGA multiply.
 Three power-up holds were tried at ff_hot with `signoff sim signoff/aegnode.toml settle --corner ff_hot --at power_hold=N`: 2^14, 2^15 and 2^16 cycles gave 0.326, 0.328 and 0.356 s, so a longer hold does not help while the + input is held during it.
 Not fixed. A third switch that shorts the replica string's far node to vref while settling would remove the drift, but its junction there would sit forward-biased by the rest offset once open; the row stays in `signoff/pending`.
+
+## The closed VGA loop rang in long-step runs
+
+The release-at-a-crest run steps at 160 us so that a 20 s record at 27 C stays within minutes.
+With ngspice's trapezoidal rule the closed VGA loop then rang without decaying, which lifted the LNA output by 3 mV while settle_vga was high and moved the stored offset from 0.276 to 0.215 V at sf_hot.
+The release and rebuild benches use `.option method=gear`, with which a step four times finer moved the stored offset by 1.5 %.
+The settle bench keeps the trapezoidal rule: rerun with gear at sf_hot, its write record moved from 0.095 to 0.089 s and its power-up and request records barely moved.
+The same runs showed that `meas avg` snaps its limits to time points and read a 0.25 V tone's mean 5 mV off, so those benches take period means as `meas integ` over the span.
