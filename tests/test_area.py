@@ -45,19 +45,15 @@ def test_unknown_kit_device_fails():
         area.footprint("top", area.read_subcircuits(broken))
 
 
-def test_missing_report_figure_fails(tmp_path):
+@pytest.mark.parametrize("figures, metrics, missing", [
+    ('{"figures": {}}', '{"finish__design__core__area": 100}', "area_um2"),
+    ('{"figures": {"aeg_lna_core.area_um2": 1000}}', '{"finish__design__die__area": 100}', "core__area"),
+])
+def test_missing_report_figure_fails(tmp_path, figures, metrics, missing):
     report, flow = tmp_path / "report.json", tmp_path / "6_report.json"
-    report.write_text('{"figures": {}}')
-    flow.write_text('{"finish__design__core__area": 100}')
-    with pytest.raises(area.NetlistError, match="area_um2"):
-        area.main(["--report", str(report), "--flow-report", str(flow)])
-
-
-def test_missing_flow_area_fails(tmp_path):
-    report, flow = tmp_path / "report.json", tmp_path / "6_report.json"
-    report.write_text('{"figures": {"aeg_lna_core.area_um2": 1000}}')
-    flow.write_text('{"finish__design__die__area": 100}')
-    with pytest.raises(area.NetlistError, match="core__area"):
+    report.write_text(figures)
+    flow.write_text(metrics)
+    with pytest.raises(area.NetlistError, match=missing):
         area.main(["--report", str(report), "--flow-report", str(flow)])
 
 
