@@ -97,12 +97,14 @@ rebuild-edge: all
 area: all
 	$(PYTHON) layout/area.py --report build/signoff/lna_core/report.json --flow-report build/flow/work/logs/sky130hd/pixel_config/base/6_report.json
 
-# The ten-second action-potential train through the model of tt and sf_hot, parameters from the model bench
+# The ten-second action-potential train through the model of tt and sf_hot, parameters from the model bench,
+# and its plot doc/replay.png
 REPLAY_CORNERS := tt sf_hot
 replay: all model
 	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(REPLAY_CORNERS)) --out build/replay/model
 	$(PYTHON) tests/cases/ap_train.py --out build/replay/ap_train.txt
 	$(PYTHON) model/replay.py $(addprefix build/replay/model/spec/model/,$(REPLAY_CORNERS)) --train build/replay/ap_train.txt --out build/replay
+	$(PYTHON) doc/plots.py --only replay
 
 # The datasheet's plots from the last sign-off run, a schematic run of chain_ac, the model bench and the replay
 # PYTHON_EXE is the Python that has the klayout module, for the layout's picture.

@@ -168,13 +168,16 @@ def main(argv=None):
     parser.add_argument("--schematic", default=str(ROOT / "build/signoff/schematic/spec"))
     parser.add_argument("--replay", default=str(ROOT / "build/replay"))
     parser.add_argument("--gds", default=str(ROOT / "build/gds/aeg_lna_core.gds"))
+    parser.add_argument("--only", choices=["replay"], help="draw this plot alone")
     args = parser.parse_args(argv)
     extracted, schematic = Path(args.extracted), Path(args.schematic)
+    replay(Path(args.replay))
+    if args.only:
+        return 0
     chain_gain(extracted, schematic)
     noise(extracted)
     function(extracted)
     gain_code(extracted / "model")
-    replay(Path(args.replay))
     layout(args.gds)
     return 0
 
