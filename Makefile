@@ -74,7 +74,7 @@ settle-long: all
 	$(SIGNOFF) sim $(CONFIG) settle --corner tt --out build/signoff/settle_long --at window=100 --at well_start=0 --at power_hold=25 --at rebuild_hold=22
 
 settle-cold: all
-	$(SIGNOFF) sim $(CONFIG) settle --corner ss_cold --out build/signoff/settle_cold --at window=1800 --at well_start=0 --at power_hold=29 --at rebuild_hold=28 --at settle_abstol=1e-18
+	$(SIGNOFF) sim $(CONFIG) settle --corner ss_cold --out build/signoff/settle_cold --at window=1800 --at well_start=0 --at power_hold=28 --at rebuild_hold=28
 
 # Each block's shortest bench at the crossings of the ranges that no locked corner covers.
 CROSSINGS := ff_1v7_hot,ss_hot,ff_cold,tt_rc_high_cold,tt_rc_high_hot,tt_rc_low_cold,tt_rc_low_hot

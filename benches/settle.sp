@@ -1,5 +1,23 @@
 * settle: time to record and excursion of the column after power-up, a settle request and a gain write, code 1111, no tone
-.include fixture.spice
+* The fixture of benches/fixture.spice, with its column load on vss rather than the ground (see the supply below)
+.include ../cells/aeg_pixel.spice
+.param vref=0.45
+XPIX pad col vref g0 g1 g2 g3 settle_lna settle_vga sel vdd vss aeg_pixel
+
+* electrode, its noiseless leak, and the pad to the bath
+CE src pad 1p
+RE src pad 10T noisy=0
+CPB pad bath 0.1p
+
+* vref feed from the chip's reference
+RREF vref_in vref 10k
+
+* column line and the column multiplexer's switch
+RCOL col col_far 5k
+CCOL col_far vss 2p
+XMUXN col_far vdd col_out vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUXP col_far vss col_out vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+CREAD col_out vss 1p
 
 * Holds as the controller writes them, each 2^N cycles of the 500 kHz clock (see rtl/pixel_config.sv).
 * power_hold is the LNA hold of the first request after reset. It is short here because the wells start
@@ -20,10 +38,7 @@
 .param t_back_end={t_back+pow(2,write_hold)*cycle}
 .param settle_end={3*window}
 .csparam t_reset={t_reset} t_request={t_request} t_write={t_write} settle_end={settle_end}
-
-* ngspice's own current tolerance unless a long cold record asks for a tighter one
-.param settle_abstol=1e-12
-.csparam settle_abstol={settle_abstol}
+.csparam t_power_vga={t_power_vga} t_request_vga={t_request_vga} t_back_end={t_back_end} edge={edge}
 .param edge=100n
 
 * Wells charged
@@ -50,10 +65,14 @@
 .ic v(xpix.xv.xcore.xs.n13)={well_start}
 
 * supply, reference and bath ramp together
-VDD vdd 0 pwl(0 0 10u {vdd})
-VSS vss 0 0
-VREF vref_in 0 pwl(0 0 10u {vref})
-VBATH bath 0 pwl(0 0 10u {vref})
+* vref is the simulator's ground and vss ramps to -vref, so every level below is read against vss.
+* ngspice resolves a string well only to about 1e-4 of its potential from ground, because each pfet diode
+* ties the well to BSIM4's 50 Ohm body network, and at 0 C that error acted as 0.5 fA into the LNA input
+* with the wells at 0.45 V. Near ground it vanishes.
+VDD vdd 0 pwl(0 0 10u {vdd - vref})
+VSS vss 0 pwl(0 0 10u {-vref})
+VREF vref_in 0 0
+VBATH bath 0 0
 VS src bath 0
 
 * Sequencer outputs
@@ -65,25 +84,26 @@ XIG2 g2_n vss vss vdd vdd g2 sky130_fd_sc_hd__inv_1
 XIG3 g3_n vss vss vdd vdd g3 sky130_fd_sc_hd__inv_1
 XISL settle_lna_n vss vss vdd vdd settle_lna sky130_fd_sc_hd__inv_1
 XISV settle_vga_n vss vss vdd vdd settle_vga sky130_fd_sc_hd__inv_1
-XISE 0 vss vss vdd vdd sel sky130_fd_sc_hd__inv_1
-VSL settle_lna_n 0 pwl(0 0 {t_power_lna} 0 {t_power_lna + edge} {vdd}
+XISE vss vss vss vdd vdd sel sky130_fd_sc_hd__inv_1
+VSL settle_lna_n vss pwl(0 0 {t_power_lna} 0 {t_power_lna + edge} {vdd}
 + {t_request} {vdd} {t_request + edge} 0 {t_request_lna} 0 {t_request_lna + edge} {vdd})
-VSV settle_vga_n 0 pwl(0 0 {t_power_vga} 0 {t_power_vga + edge} {vdd}
+VSV settle_vga_n vss pwl(0 0 {t_power_vga} 0 {t_power_vga + edge} {vdd}
 + {t_request} {vdd} {t_request + edge} 0 {t_request_vga} 0 {t_request_vga + edge} {vdd}
 + {t_write} {vdd} {t_write + edge} 0 {t_write_away_end} 0 {t_write_away_end + edge} {vdd}
 + {t_back} {vdd} {t_back + edge} 0 {t_back_end} 0 {t_back_end + edge} {vdd})
-VGN g_n 0 pwl(0 0 {t_write} 0 {t_write + edge} {vdd} {t_back} {vdd} {t_back + edge} 0)
+VGN g_n vss pwl(0 0 {t_write} 0 {t_write + edge} {vdd} {t_back} {vdd} {t_back + edge} 0)
 VG0 g0_n g_n 0
 VG1 g1_n g_n 0
 VG2 g2_n g_n 0
 VG3 g3_n g_n 0
 
 .control
-save col_out xpix.lna
-option abstol=$&settle_abstol
+save col_out xpix.lna vss
 let step = settle_end/1e5
 let longest_step = settle_end/3e4
 tran $&step $&settle_end 0 $&longest_step uic
+let column = v(col_out) - v(vss)
+let lna = v(xpix.lna) - v(vss)
 
 * Final level: the column's mean over the last tenth of each window, before the next event
 let band = 0.05
@@ -91,18 +111,22 @@ let stretch = settle_end/30
 let power_from = t_request - stretch
 let request_from = t_write - stretch
 let write_from = settle_end - stretch
-meas tran power_final_v avg v(col_out) from=$&power_from to=$&t_request
-meas tran request_final_v avg v(col_out) from=$&request_from to=$&t_write
-meas tran write_final_v avg v(col_out) from=$&write_from to=$&settle_end
-meas tran lna_final_v avg v(xpix.lna) from=$&write_from to=$&settle_end
+meas tran power_final_v avg column from=$&power_from to=$&t_request
+meas tran request_final_v avg column from=$&request_from to=$&t_write
+meas tran write_final_v avg column from=$&write_from to=$&settle_end
+meas tran lna_final_v avg lna from=$&write_from to=$&settle_end
 
-* Time to record: from the event to the last sample outside the band
-let power_away = abs(v(col_out) - power_final_v)
-let request_away = abs(v(col_out) - request_final_v)
-let write_away = abs(v(col_out) - write_final_v)
-let power_outside = (time - t_reset)*(power_away gt band)
-let request_outside = (time - t_request)*(request_away gt band)
-let write_outside = (time - t_write)*(write_away gt band)
+* Time to record: from the event to the last sample outside the band or under a closed switch
+* The column sits at its final level while the switches are closed, but the channel does not record then.
+let power_away = abs(column - power_final_v)
+let request_away = abs(column - request_final_v)
+let write_away = abs(column - write_final_v)
+let power_held = time lt (t_power_vga + edge)
+let request_held = time lt (t_request_vga + edge)
+let write_held = time lt (t_back_end + edge)
+let power_outside = (time - t_reset)*(((power_away gt band) + power_held) gt 0)
+let request_outside = (time - t_request)*(((request_away gt band) + request_held) gt 0)
+let write_outside = (time - t_write)*(((write_away gt band) + write_held) gt 0)
 meas tran power_record_s max power_outside from=$&t_reset to=$&t_request
 meas tran request_record_s max request_outside from=$&t_request to=$&t_write
 meas tran write_record_s max write_outside from=$&t_write to=$&settle_end

@@ -163,8 +163,8 @@ the row says so. Figures quoted here are in ``doc/datasheet.md`` with the run th
      - serious
      - Handled by the written holds (cases A3 and B1): both switches stay closed from reset
        until the controller's first request, whose power-up hold charges the wells, and the time
-       to record after power-up is stated at 70 and 27 C. At 70 C it is 0.327 s against the
-       project's 0.3 s (case R4-3), and the 0 C record is not established.
+       to record after power-up is stated at 0, 27 and 70 C. At 70 C it is 0.328 s against the
+       project's 0.3 s (case R4-3).
      - rows record_after_power_up (out of reach, in ``signoff/pending``) and function;
        ``make settle-long``, ``make settle-cold``
    * - N2
@@ -254,10 +254,10 @@ the row says so. Figures quoted here are in ``doc/datasheet.md`` with the run th
      - serious
      - Three holds (LNA, rebuild, write) are written by the controller as 5-bit exponents of the
        clock. The short benches preset the wells by ``.ic`` and write short holds. The 0 C record
-       runs 30 min windows as ``make settle-cold``; its baseline moves with ngspice's current
-       tolerance, so the 0 C time to record is not established.
-     - ``make settle-long`` and ``make settle-cold`` (``doc/crossings.md``); ``record_cold`` in
-       ``signoff/pending``
+       runs 30 min windows as ``make settle-cold``, with the simulator's ground at vref (see
+       ``doc/failures.md``): with holds of 2^28 cycles the channel records 1074 s after power-up
+       and 537 s after a request, the holds themselves, and 75.5 s and 8.4 s at 27 C.
+     - ``make settle-long`` and ``make settle-cold`` (``doc/crossings.md``)
    * - B2
      - At fs_hot the hot string's wells put about 7.2 fF of vss coupling on the input, 41.6 dB
        alone, and smaller wells help little.
@@ -290,13 +290,15 @@ the row says so. Figures quoted here are in ``doc/datasheet.md`` with the run th
      - rows gain, psrr_vss and psrr_vdd on the extracted core
    * - N4
      - Found while extracting: Magic gives a string node's whole joined diffusion to one diode and
-       counts the other's drain again, so the extracted string has about 50 % more junction area
-       than the drawn one.
+       writes as=0 ps=0 on the other (nine of the twenty diodes of each string), and ngspice's
+       BSIM4 gives such a junction a fixed 1e-14 A at every temperature, so the extracted string
+       conducts more than the drawn one, about 700 times per such diode at 0 C.
      - minor
-     - Not changed: the schematic states the drawn diodes. The extracted chain is the pessimistic
-       view of the lower band edge (3.37 against 3.14 Hz at sf_hot) and the optimistic one of the
-       hot offset.
-     - ``README.md``, extracted against schematic
+     - Not changed: the schematic states the drawn diodes, and the extraction is the sign-off's.
+       The extracted chain is the pessimistic view of the lower band edge (3.37 against 3.14 Hz
+       at sf_hot) and the optimistic one of the hot offset and of the power-up record (0.328 s,
+       0.345 s with the nine diodes mended by hand at ff_hot).
+     - ``README.md``, extracted against schematic; ``extracted_zero_area`` in ``signoff/pending``
    * - N5
      - Found while adding mismatch rows: the kit's mismatch model leaves junctions alone, so a
        mismatch run of the pair bench gives 20 identical samples.
@@ -325,9 +327,9 @@ the row says so. Figures quoted here are in ``doc/datasheet.md`` with the run th
      - The replica string is driven from vref alone, so its far node is the slowest in the LNA:
        after release it keeps moving, and XCX couples that onto the + input.
      - minor
-     - Confirmed: at the hot corners the channel records 0.327 s after power-up against the
+     - Confirmed: at the hot corners the channel records 0.328 s after power-up against the
        project's 0.3 s, and longer power-up holds did not help (0.326 to 0.356 s at ff_hot). At
-       27 C a 2^25-cycle power-up hold lets it record 78 s after reset release. Not fixed.
+       27 C a 2^25-cycle power-up hold lets it record 75.5 s after reset release. Not fixed.
      - row record_after_power_up, in ``signoff/pending``; ``make settle-long``
    * - R4-4
      - The plan's text named pfet cascodes whose gates move off the + input, while its block

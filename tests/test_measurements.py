@@ -136,9 +136,17 @@ def test_power_without_a_supply_fails():
 
 # settle
 
+# The bench reads every level against vss, which it holds at -vref; the switches open at the ends of the holds.
 SETTLE_TIMES = """.param t_reset=0.1m t_request=1 t_write=2 settle_end=3
+.param t_power_vga=0.3m t_request_vga=1.02 t_back_end=2.005 edge=100n
 .csparam t_reset={t_reset} t_request={t_request} t_write={t_write} settle_end={settle_end}
+.csparam t_power_vga={t_power_vga} t_request_vga={t_request_vga} t_back_end={t_back_end} edge={edge}
+VSS vss 0 -0.45
+BLNA xpix.lna 0 v = 0
 """
+POWER_HOLD = 0.3e-3 + 100e-9 - 0.1e-3
+REQUEST_HOLD = 0.02 + 100e-9
+WRITE_HOLD = 0.005 + 100e-9
 
 
 def settle_column(windows):
@@ -147,7 +155,7 @@ def settle_column(windows):
     ends = ["t_request", "t_write", "settle_end + 1"]
     terms = [f"(time >= {start} && time < {end} ? {level} + {step}*exp(-(time - {start})/{tau}) : 0)"
              for (level, step, tau), start, end in zip(windows, starts, ends)]
-    return f"{SETTLE_TIMES}BCOL col_out 0 v = 0.9*(time < t_reset) + " + " + ".join(terms) + "\n"
+    return f"{SETTLE_TIMES}BCOL col_out vss v = 0.9*(time < t_reset) + " + " + ".join(terms) + "\n"
 
 
 def test_settle_times_and_excursions_of_known_decays():
@@ -161,16 +169,17 @@ def test_settle_times_and_excursions_of_known_decays():
         assert figures[f"{name}_excursion_v"] == pytest.approx(abs(step), rel=0.01), name
 
 
-def test_settle_of_a_column_that_stays_in_the_band():
+def test_settle_of_a_column_that_stays_in_the_band_records_at_the_end_of_each_hold():
     figures, _ = run("settle.sp", settle_column([(0.80, 0.04, 0.1), (0.80, -0.04, 0.1), (0.80, 0.0, 0.1)]))
-    assert figures["power_record_s"] == 0
-    assert figures["request_record_s"] == 0
+    assert figures["power_record_s"] == pytest.approx(POWER_HOLD, abs=1.1e-4)
+    assert figures["request_record_s"] == pytest.approx(REQUEST_HOLD, abs=1.1e-4)
+    assert figures["write_record_s"] == pytest.approx(WRITE_HOLD, abs=1.1e-4)
     assert figures["power_excursion_v"] == pytest.approx(0.04, rel=0.01)
 
 
 def settle_bumps(first, second):
     """A level column with a bump 50 ms and another 300 ms after the request, each 10 ms wide."""
-    return (f"{SETTLE_TIMES}BCOL col_out 0 v = 0.8 + {first}*exp(-((time - 1.05)/10m)^2)"
+    return (f"{SETTLE_TIMES}BCOL col_out vss v = 0.8 + {first}*exp(-((time - 1.05)/10m)^2)"
             f" + {second}*exp(-((time - 1.3)/10m)^2)\n")
 
 
@@ -180,12 +189,12 @@ def test_settle_picks_the_larger_excursion_and_the_later_exit_either_way(first, 
     assert figures["request_excursion_v"] == pytest.approx(0.3, rel=0.01), log
     exit_after = 0.3 + 0.01*math.sqrt(math.log(abs(second)/0.05))
     assert figures["request_record_s"] == pytest.approx(exit_after, abs=2e-4)
-    assert figures["power_record_s"] == 0
-    assert figures["write_record_s"] == 0
+    assert figures["power_record_s"] == pytest.approx(POWER_HOLD, abs=1.1e-4)
+    assert figures["write_record_s"] == pytest.approx(WRITE_HOLD, abs=1.1e-4)
 
 
 def test_settle_without_the_column_fails():
-    _, log = run("settle.sp", f"{SETTLE_TIMES}BCOL col_far 0 v = 0.8\n")
+    _, log = run("settle.sp", f"{SETTLE_TIMES}BCOL col_far vss v = 0.8\n")
     assert errors(log)
 
 

@@ -57,9 +57,9 @@ Its extraction against its schematic at 70 C, from the same run and from `signof
 | lower -3 dB frequency | 3.29 / 3.09 Hz | 3.37 / 3.14 Hz | 3.15 / 2.97 Hz |
 | vss rejection | 50.7 / 47.5 dB | 50.9 / 47.7 dB | 47.5 / 45.9 dB |
 
-Magic gives each string node's joined source and drain to one diode and counts the other diode's drain again, so the extracted string has about 50 % more junction than the drawn one: its leakage drop and offset are lower and its band edge higher.
+Magic gives each string node's joined diffusion to one of its two diodes and writes no area on the other, and ngspice's BSIM4 gives a junction of no area a fixed 1e-14 A of saturation current, so the extracted string conducts more than the drawn one: its leakage drop and offset are lower and its band edge higher, and when cold it conducts about 700 times too much per such diode (`doc/failures.md`).
 The project's own rows (pair symmetry, the hot stage offsets, their mismatch, the times to record after power-up, a request and a write at the hot corners, and the model's band edge, 10 Hz gain and noise against the transistors) are in `doc/datasheet.md`.
-One is missed: the channel records 0.327 s after power-up at ff_hot against the 0.3 s that the row holds, and it stands in `signoff/pending` with the parts not built yet.
+One is missed: the channel records 0.328 s after power-up at ff_hot against the 0.3 s that the row holds, and it stands in `signoff/pending`.
 `doc/design_review.rst` holds the review's cases and the run behind each, `doc/failures.md` the design failures met on the way, and `doc/crossings.md` the runs outside CI at the crossings of the ranges and the long records.
 
 ## Use

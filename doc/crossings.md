@@ -34,7 +34,7 @@ The schematic carries no estimated wire loads of the core, since they came out w
 | lower -3 dB frequency | 3.29 / 3.09 Hz | 3.37 / 3.14 Hz | 3.15 / 2.97 Hz |
 | vss rejection | 50.7 / 47.5 dB | 50.9 / 47.7 dB | 47.5 / 45.9 dB |
 
-Magic gives each string node's joined diffusion to one diode and counts the other diode's drain again, so the extracted string has about 50 % more junction than the drawn one, which lowers its offset and raises its band edge.
+Magic gives each string node's joined diffusion to one of its two diodes and writes no area on the other, and ngspice's BSIM4 gives a junction of no area a fixed 1e-14 A of saturation current, so the extracted string conducts more than the drawn one: its leakage drop and offset are lower and its band edge higher, and when cold it conducts about 700 times too much per such diode (`doc/failures.md`).
 The + input's own wiring to the substrate adds to the replica's cancellation, which is why the extracted core rejects vss better.
 
 ## Vss coupling of the string alone
@@ -50,30 +50,25 @@ Against the 0.87 pF that carries the signal, 7.51 fF alone is 41.3 dB of rejecti
 ## Settle records at 27 and 0 C
 
 `make settle-long` runs the settle bench at tt from empty wells (`--at well_start=0`), with the holds a 27 C controller writes (power-up 2^25, rebuild 2^22, write 2^9 cycles) and 100 s windows for power-up, a settle request and a write.
-`make settle-cold` runs it at ss_cold with 2^29, 2^28 and 2^9 cycles and 30 min windows.
+`make settle-cold` runs it at ss_cold with 2^28, 2^28 and 2^9 cycles and 30 min windows.
 Both end non-zero, because `signoff sim` also prints the 70 C settle rows against these figures.
-The time to record is from each event until the column stays within 50 mV of its mean over the last tenth of its window, and it equals the window where that never happens.
+The time to record runs from each event until the column stays within 50 mV of its mean over the last tenth of its window and every switch has opened, and it equals the window where that never happens.
+The bench takes vref as the simulator's ground, because ngspice solves a string well only to about 1e-4 of its distance from ground, and that error held the cold LNA output near 0.70 V in earlier runs (`doc/failures.md`).
 
 | Record | after power-up | after a request | after a write |
 |---|---|---|---|
-| 27 C: time to record | 77.9 s | 8.5 s | 2.9 s |
-| 27 C: largest distance from the final level after it | 67 mV | 57 mV | 65 mV |
-| 27 C: final level of the column | 0.853 V | 0.842 V | 0.844 V |
-| 0 C: time to record | not within 1800 s | not within 1800 s | 1398 s |
-| 0 C: largest distance from the final level after it | 69 mV | 168 mV | 303 mV |
-| 0 C: final level of the column | 0.984 V | 1.093 V | 1.110 V |
+| 27 C: time to record | 75.5 s | 8.39 s | 2.42 s |
+| 27 C: largest distance from the final level after it | 40 mV | 43 mV | 55 mV |
+| 27 C: final level of the column | 0.826 V | 0.829 V | 0.829 V |
+| 0 C: time to record | 1073.7 s | 536.9 s | 5.1 ms |
+| 0 C: largest distance from the final level after it | 11 mV | 12 mV | 15 mV |
+| 0 C: final level of the column | 0.938 V | 0.939 V | 0.939 V |
 
-At 27 C the channel records once the holds end: 67 s of power-up hold and 8.4 s of rebuild hold, then the column stays within 50 mV.
-At 0 C it does not settle within the windows, and the final levels wander by 0.13 V between them.
-Two causes are known and neither is separated from the other here: ngspice's baseline at 0 C moves with its current tolerance (a 900 s run of the design before the replica network put the LNA output at +48.5 mV with the default abstol and at -25.6 mV with abstol 1e-22), and the op-amp's + input has no DC path at 0 C but its off switch, so it rests on femtoampere currents.
-
-`make settle-cold` now sets ngspice's current tolerance to 1e-18 A (`--at settle_abstol=1e-18`; the bench keeps ngspice's 1e-12 A otherwise).
-With it the channel records 797 s after the write and not within 1800 s after power-up or a request; the column ends at 0.993, 1.162 and 1.139 V in the three windows, and the LNA output at 0.701 V.
-Three more runs of the same deck were made by hand, changing only the options: a charge tolerance of 1e-19 C beside abstol 1e-18 gave 1798, 1540 and 1141 s; wells preset to vref gave 0, 1618 and 921 s; abstol 1e-20 and 1e-21 stopped at the LNA's release (1073.7 s) with "timestep too small".
-In every run that finished, the LNA output rose from vref to 0.70 to 0.71 V within 30 s of the release and stayed there, while the + input stayed at 0.4496 V.
-The string's drop then sits in its end pairs (60 mV next to the input, 78 mV next to the output) with about 1.5 mV across each middle pair, which needs about 0.2 fA out of the input node that no device's leakage at 0 C accounts for (a well leaks about 0.0003 fA).
-The small-signal benches cannot show this, because their operating-point helpers (0.1 TOhm at 0 C) set the cold string's DC level.
-So the 0 C time to record is not established, and neither is the LNA's cold rest level. Both stand as `record_cold` in `signoff/pending`.
+At both temperatures the column is within 50 mV once the holds end, so the records after power-up and after a request equal the holds: 2^25 and 2^22 cycles (67.1 and 8.4 s) at 27 C, 2^28 and 2^28 cycles (536.9 s each) at 0 C.
+After a write the 27 C channel needs 2.4 s for the VGA's own offset to return; at 0 C the write hold alone does.
+At 0 C the LNA rests at 0.4504 V. With a power-up hold of 2^29 cycles the record after power-up was 1610.6 s, the holds again, on the extracted core and on the schematic (`--schematic`, LNA at 0.4553 V) alike.
+A shorter power-up hold on the schematic (2^27 with a rebuild hold of 2^28) left the column outside the band for 1494 s, because the wells were not yet charged.
+Earlier runs of this bench with the ground at vss put the cold LNA output near 0.70 V and never recorded within 30 min windows, with ngspice's default current tolerance and with 1e-18 A; that was the simulator's error, not the circuit's.
 
 ## gmin at 0 C
 

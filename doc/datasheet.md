@@ -47,7 +47,7 @@ The reset values (2^9, 2^16 and 2^9 cycles) are the 70 C holds.
 
 | Hold, cycles of 500 kHz | 70 C | 27 C | 0 C |
 |---|---|---|---|
-| LNA hold at power-up, wells from 0 V | 2^13 (16 ms) | 2^25 (67 s) | 2^29 (18 min), not established |
+| LNA hold at power-up, wells from 0 V | 2^13 (16 ms) | 2^25 (67 s) | 2^28 (9 min) |
 | LNA hold after a later request | 2^9 (1 ms) | 2^9 | 2^9 |
 | rebuild hold | 2^16 (131 ms) | 2^22 (8.4 s) | 2^28 (9 min) |
 | write hold | 2^9 (1 ms) | 2^9 | 2^9 |
@@ -60,15 +60,14 @@ A code write moves units of the VGA's input bank between the LNA output and vref
 
 | Time to record (column within 50 mV of its final level) | 70 C | 27 C | 0 C |
 |---|---|---|---|
-| after reset release | 0.33 s | 78 s | not established |
-| after a settle request | 0.21 s | 8.5 s | not established |
-| after a gain write | 0.09 s | 2.9 s | not established |
+| after reset release | 0.33 s | 75.5 s | 1074 s (18 min) |
+| after a settle request | 0.21 s | 8.4 s | 537 s (9 min) |
+| after a gain write | 0.10 s | 2.4 s | 5 ms |
 
 The 70 C figures are the settle rows at ff_hot, sf_hot and fs_hot (worst of the three), with the wells preset charged.
-The 27 C figures are from `make settle-long` (tt, from empty wells, 100 s windows) and the 0 C runs from `make settle-cold`; `doc/crossings.md` gives both.
-At 0 C the column did not stay within 50 mV in 30 min windows, with ngspice's default current tolerance or with 1e-18 A, and in every run the LNA output settled near 0.70 V after its release, a rest level that the simulated leakage does not explain.
-So no 0 C time to record is stated.
-The + input is held at vref only by its settle switch, whose off channel conducts almost nothing when cold, so a 0 C controller should repeat settle requests rather than rely on one long hold.
+The 27 C figures are from `make settle-long` (tt, from empty wells, 100 s windows) and the 0 C figures from `make settle-cold` (ss_cold, from empty wells, 30 min windows); `doc/crossings.md` gives both.
+At 27 and 0 C the column is within 50 mV as soon as the switches open, so the records after power-up and after a request are the holds themselves, and a shorter hold leaves the wells or the LNA's offset unsettled.
+A time to record counts until every switch has opened, because the channel does not record while one is closed.
 
 ### Releasing settle_vga
 
@@ -124,16 +123,16 @@ The project's own rows hold the design to budgets that the specification leaves 
 | the same, 20 mismatch samples at ff_hot | 130 mV or less | 86.3 mV | ff_hot | 43.7 mV | chain_ac, extracted core |
 | VGA output offset from vref at 70 C | 250 mV or less | 219.1 mV | ss_cold at 70 C | 30.9 mV | chain_ac, extracted core |
 | the same, 20 mismatch samples at fs_hot | 250 mV or less | 239.1 mV | fs_hot | 10.9 mV | chain_ac, extracted core |
-| time to record after power-up, 70 C holds | 0.3 s or less | 0.327 s, missed | ff_hot | -0.027 s | settle, extracted core |
+| time to record after power-up, 70 C holds | 0.3 s or less | 0.328 s, missed | ff_hot | -0.028 s | settle, extracted core |
 | time to record after a settle request | 0.3 s or less | 0.210 s | ff_hot | 0.090 s | settle, extracted core |
-| time to record after a gain write | 0.12 s or less | 0.095 s | sf_hot | 0.025 s | settle, extracted core |
-| largest distance from the final level after power-up, a request and a write | 0.3 V or less | 0.211, 0.212, 0.226 V | fs_hot, sf_hot | 0.074 V | settle, extracted core |
+| time to record after a gain write | 0.12 s or less | 0.096 s | sf_hot | 0.024 s | settle, extracted core |
+| largest distance from the final level after power-up, a request and a write | 0.3 V or less | 0.211, 0.212, 0.231 V | fs_hot, sf_hot | 0.069 V | settle, extracted core |
 | model's lower -3 dB frequency against the transistors at 70 C | 1 % or less | 0.041 % | fs_hot | 0.96 % | model, model against the extracted core |
 | model's gain at 10 Hz against the transistors | 0.1 dB or less | 0.015 dB | sf_hot | 0.085 dB | model, model against the extracted core |
 | model's input noise against the transistors | 5 % or less | 1.72 % | sf_hot | 3.28 % | model, model against the extracted core |
 
 The distance after each event is the VGA's own hot offset, held against its rest level while settle_vga is high, not clipping.
-The time to record after power-up misses by 27 ms: after release the replica string's far node still moves towards its rest level, and the VGA multiplies what it couples onto the + input.
+The time to record after power-up misses by 28 ms: after release the replica string's far node still moves towards its rest level, and the VGA multiplies what it couples onto the + input.
 Power-up holds of 2^14, 2^15 and 2^16 cycles gave 0.326, 0.328 and 0.356 s at ff_hot, so the row stands as out of reach in `signoff/pending` (`doc/failures.md`).
 
 At sf_hot the noise splits into 29.6 uVrms from the LNA string, 12.5 from the replica network, 19.4 from the settle switches' junctions, 4.1 from the VGA string and 25.6 from everything else (op-amps, wells, resistors), as chain_noise prints them.
@@ -231,7 +230,7 @@ The wells' junctions are not layout devices in the kit's Magic rules, so `cells/
 | lower -3 dB frequency | 3.29 / 3.09 Hz | 3.37 / 3.14 Hz | 3.15 / 2.97 Hz |
 | vss rejection | 50.7 / 47.5 dB | 50.9 / 47.7 dB | 47.5 / 45.9 dB |
 
-Magic gives each string node's joined source and drain to one diode and counts the other diode's drain again, so the extracted string has about 50 % more junction than the drawn one: its leakage drop and offset are lower and its band edge higher.
+Magic gives each string node's joined diffusion to one of its two diodes and writes no area on the other, and ngspice's BSIM4 gives a junction of no area a fixed 1e-14 A of saturation current, so the extracted string conducts more than the drawn one: its leakage drop and offset are lower and its band edge higher, and when cold it conducts about 700 times too much per such diode (`doc/failures.md`).
 
 ### VGA
 
@@ -304,4 +303,5 @@ chain_noise adds the junction noise that ngspice leaves out: 2q(If + Ir) for eve
 ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure is from .noise with the switches open.
 The function bench runs `pixel_config` in d_cosim from a 50 kHz clock, to cut its run time, and writes holds of 2^4 and 2^5 of its cycles (0.32 and 0.64 ms); the logic bench checks the product at 500 kHz.
 It and the settle bench start with the strings' wells preset to vref, their level with the switches closed, because charging them from 0 V takes about a minute at 0 C.
+The settle bench takes vref as the simulator's ground, because ngspice solves a string well only to about 1e-4 of its distance from ground, which at 0 C acted as a femtoampere leak (`doc/failures.md`).
 The release and rebuild runs (`make release-crest`, `make rebuild-edge`) use ngspice's gear integration, because the trapezoidal rule let the closed VGA loop ring at their long steps.

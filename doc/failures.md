@@ -197,3 +197,25 @@ With ngspice's trapezoidal rule the closed VGA loop then rang without decaying, 
 The release and rebuild benches use `.option method=gear`, with which a step four times finer moved the stored offset by 1.5 %.
 The settle bench keeps the trapezoidal rule: rerun with gear at sf_hot, its write record moved from 0.095 to 0.089 s and its power-up and request records barely moved.
 The same runs showed that `meas avg` snaps its limits to time points and read a 0.25 V tone's mean 5 mV off, so those benches take period means as `meas integ` over the span.
+
+## The LNA's rest level at 0 C
+
+In `make settle-cold` the LNA output rose from vref to 0.70 V within 30 s of its release and stayed there for over an hour, with the + input at 0.4496 V.
+At that level the junction currents that BSIM4 reports put about 0.5 fA down the string into the op-amp's input, no device took it out again, and still the output did not move, so the charge was being lost by the simulator.
+Each pfet diode ties its well to BSIM4's 50 Ohm body network and about 800 Ohm of source and drain resistance, while the well reaches the rest of the circuit only through some 1e-14 S, and ngspice then solves the well's potential to about 1e-4 of its distance from ground.
+At 0.45 V that is some 70 uV a step, and the error is biased, so it acts like a leakage current far above the real ones at 0 C.
+One diode pair charging 3 fF shows it alone: near 0.45 V the floating node stops 0.5 to 4 mV short, near 0 V it settles to within 1e-15 V, and with the body and source/drain resistances raised to 1 MOhm it settles at 0.45 V too.
+Moving the whole settle bench by a constant voltage, which changes nothing physical, moved the LNA's rest to 0.80 V with the wells 0.9 V from ground and to 0.4504 V with them at ground.
+Neither ngspice's current or voltage tolerance, nor bypass, gear or a step ten times shorter, removed it, and current tolerances below 1e-18 A stopped the run at the release.
+
+The settle bench now takes vref as the simulator's ground, ramps vss to -vref, and reads every level against vss, with its own copy of the fixture whose column load sits on vss.
+Its records also run to the end of the holds, because the channel does not record while a switch is closed; before, a record shorter than its hold could read 0.
+At ss_cold the LNA now rests at 0.4504 V on the extracted core and 0.4553 V on the schematic, within 1 mV with abstol 1e-12 or 1e-18, gear or a ten times shorter step.
+The other benches keep the ground at vss and were not checked for this error. Most are small-signal benches, whose cold operating point the helpers set, or transients of milliseconds; release_crest runs 20 s windows at 27 C.
+
+## Extracted diodes with no source area
+
+Magic gives each string node's joined diffusion to one of its diodes and writes as=0 ps=0 on the other, and ngspice's BSIM4 4.5, which the kit's models select, then gives that junction a fixed 1e-14 A of saturation current at any temperature.
+Nine of the twenty diodes in each string carry it, so at 0 C six of the ten extracted pairs conduct about 700 times more than drawn, and the cold drop sat in the other four.
+With those devices given as=1e-6 by hand in a copy of the extracted netlist, the extracted core follows the schematic at 0 C, and at ff_hot the power-up record reads 0.345 s instead of 0.327 s and the request record 0.215 s instead of 0.210 s.
+This stays open in `signoff/pending`, because the netlist is the sign-off extraction; the schematic's figures stand beside the extracted ones in `README.md`.
