@@ -188,6 +188,7 @@ chain_psrr at fs_hot reads 47.5 dB of vss rejection and 59.9 dB of vdd rejection
 The settle row record_after_power_up (0.3 s or less at the hot corners) was met at 0.23 s before the replica network, and reads 0.323 to 0.327 s with it (signoff run, extracted core).
 The bench presets the wells to vref, their level with the settle switches closed, but no switch shorts the replica string: its far node, on the coupling unit, rests about 100 mV below vref at 70 C and only moves there after release, and the coupling unit puts a fifty-eighth of that on the + input, which the LNA and VGA multiply.
 Three power-up holds were tried at ff_hot with `signoff sim signoff/aegnode.toml settle --corner ff_hot --at power_hold=N`: 2^14, 2^15 and 2^16 cycles gave 0.326, 0.328 and 0.356 s, so a longer hold does not help while the + input is held during it.
+The rebuild hold does not help either: with the settle bench's ground at vref, rebuild holds of 2^15 and 2^17 cycles gave 0.332 and 0.363 s at the worst hot corner, against 0.328 s with 2^16, because the VGA's own offset then returns after its release in about 80 ms whatever the hold.
 Not fixed. A third switch that shorts the replica string's far node to vref while settling would remove the drift, but its junction there would sit forward-biased by the rest offset once open; the row stays in `signoff/pending`.
 
 ## The closed VGA loop rang in long-step runs
