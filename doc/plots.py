@@ -7,7 +7,6 @@ that writes the curve, and reads the schematic run, the model bench's tables and
 """
 
 import argparse
-import csv
 import os
 import subprocess
 import sys
@@ -21,6 +20,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import bench  # noqa: E402
 CORNERS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.7 V, 0 C", "ff_hot": "ff, 1.9 V, 70 C",
            "sf_hot": "sf, 1.7 V, 70 C", "fs_hot": "fs, 1.7 V, 70 C"}
 COLOURS = dict(zip(CORNERS, ["C0", "C1", "C2", "C3", "C4"]))
@@ -108,25 +109,13 @@ def function(extracted):
     save(figure, "function.png")
 
 
-def read_codes(log):
-    """The gains at the 16 codes that a model bench log prints."""
-    values = {}
-    for line in log.read_text().split("\n"):
-        name, _, value = line.partition(" = ")
-        if name.startswith("gain_code_"):
-            values[int(name[10:])] = float(value)
-    if sorted(values) != list(range(16)):
-        raise ValueError(f"{log} does not hold the gains of all 16 codes")
-    return np.array([values[code] for code in range(16)])
-
-
 def gain_code(model_runs):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.4), dpi=100, sharex=True,
                                          gridspec_kw={"height_ratios": [2, 1]})
     codes = np.arange(16)
     for corner, label in CORNERS.items():
-        model = read_codes(model_runs / corner / "model_pixel.log")
-        chain = read_codes(model_runs / corner / "model_chain.log")
+        model = bench.gains((model_runs / corner / "model_pixel.log").read_text())
+        chain = bench.gains((model_runs / corner / "model_chain.log").read_text())
         top.plot(codes, chain, "o", color=COLOURS[corner], markersize=4, label=label)
         top.plot(codes, model, "-", color=COLOURS[corner], linewidth=0.8)
         bottom.plot(codes, 100 * (model / chain - 1), "o-", color=COLOURS[corner], markersize=3, linewidth=0.8)
