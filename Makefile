@@ -15,19 +15,25 @@ gmid: build/gmid/nfet_01v8_tt_27C.csv
 build/gmid/nfet_01v8_tt_27C.csv: gmid/sweep.py
 	$(PYTHON) gmid/sweep.py --out build/gmid
 
-rtl: build/rtl/pixel_config.vvp build/rtl/pixel_config_tb.vvp build/rtl/pixel_config_reset.vvp
+RTL := rtl/column_sequencer.sv rtl/pixel_register.sv rtl/pixel_config.sv
 
-build/rtl/pixel_config.vvp: rtl/pixel_config.sv tb/pixel_config_cosim.sv
+rtl: build/rtl/pixel_config.vvp build/rtl/pixel_config_tb.vvp build/rtl/pixel_config_reset.vvp build/rtl/column_tb.vvp
+
+build/rtl/pixel_config.vvp: $(RTL) tb/pixel_config_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s pixel_config_cosim -o $@ $^
 
-build/rtl/pixel_config_tb.vvp: rtl/pixel_config.sv tb/pixel_config_tb.sv
+build/rtl/pixel_config_tb.vvp: $(RTL) tb/pixel_config_tb.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s pixel_config_tb -o $@ $^
 
-build/rtl/pixel_config_reset.vvp: rtl/pixel_config.sv tb/pixel_config_reset.sv
+build/rtl/pixel_config_reset.vvp: $(RTL) tb/pixel_config_reset.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s pixel_config_reset -o $@ $^
+
+build/rtl/column_tb.vvp: rtl/column_sequencer.sv rtl/pixel_register.sv tb/column_tb.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s column_tb -o $@ $^
 
 # Writes the generated bench files again; tests/test_generate.py fails while they are stale.
 benches: benches/generate.py
@@ -40,17 +46,20 @@ layout: build/gds/aeg_lna_core.gds
 build/gds/aeg_lna_core.gds: layout/lna_core.py
 	$(PYTHON) layout/lna_core.py --out $@
 
-# pixel_config through the stock ORFS flow on sky130hd (flow/run.sh, about 2 minutes);
-# flow/slack.py reads its reports
+# The pixel's register and the column's sequencer, each through the stock ORFS flow on sky130hd
+# (flow/run.sh, about two minutes each); flow/slack.py reads their reports
 FLOW_FILES := $(filter-out flow/__pycache__,$(wildcard flow/*))
+LOGIC := pixel_register column_sequencer
 
 .PHONY: flow
-flow: build/flow/pixel_config.done
+flow: $(LOGIC:%=build/flow/%.done)
 
-build/flow/pixel_config.done: rtl/pixel_config.sv $(FLOW_FILES)
+build/flow/%.done: rtl/%.sv $(FLOW_FILES)
 	rm -f $@
-	flow/run.sh
-	FLOW_RESULTS=build/flow/work/results/sky130hd/pixel_config/base openroad -no_init -exit flow/power.tcl > build/flow/power.rpt
+	flow/run.sh $*
+	FLOW_RESULTS=build/flow/$*/results/sky130hd/$*/base openroad -no_init -exit flow/power.tcl > build/flow/$*.power.rpt
+	FLOW_RESULTS=build/flow/$*/results/sky130hd/$*/base FLOW_CDL=build/flow/$*.cdl openroad -no_init -exit flow/netlist.tcl
+	$(PYTHON) flow/netlist.py build/flow/$*.cdl $* --out build/flow/$*.spice
 	touch $@
 
 # The channel's Verilog-A model, compiled for any x86-64 host (OpenVAF's default is the build machine's CPU)

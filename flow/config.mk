@@ -1,13 +1,14 @@
-# ORFS design configuration of pixel_config on sky130hd
+# ORFS design configuration of one logic block (FLOW_DESIGN) on sky130hd
 
 FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME = pixel_config
+FLOW_DESIGN ?= pixel_register
+export DESIGN_NAME = $(FLOW_DESIGN)
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/pixel_config.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/$(FLOW_DESIGN).sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
@@ -20,9 +21,16 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-# Floorplan
+# Floorplan, and a power grid that fits a block a few rows high
+export PDN_TCL = $(FLOW_DIR)/pdn.tcl
+export IO_CONSTRAINTS = $(FLOW_DIR)/pins.tcl
 export CORE_UTILIZATION = 40
+# The pixel's register is long and low, to fit beside the LNA's op-amp rows
+ifeq ($(FLOW_DESIGN),pixel_register)
+export CORE_ASPECT_RATIO = 0.3
+else
 export CORE_ASPECT_RATIO = 1
+endif
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.65
 

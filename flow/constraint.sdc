@@ -1,4 +1,4 @@
-# pixel_config: configuration clock and the array's bus
+# Configuration clock and the array's bus, for the column's sequencer and the pixel's register
 
 source /opt/signoff/sdc.tcl
 
@@ -12,14 +12,15 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Bus drivers and the switch drivers in the pixel
-set inputs [get_ports {rst_n wr addr[*] data[*]}]
+set inputs [all_inputs -no_clocks]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat [get_ports clk] $inputs]
 set_load 0.01 $outputs
 
-# The controller launches the bus on the rising edge, and the bus reaches the pixel between 1 and 6 ns
-# later. It releases rst_n from the same clock. The gain and settle lines drive switches only, and must
-# be settled 4 ns before the next edge.
+# The controller launches the bus on the rising edge, and the bus reaches the column and the pixels between
+# 1 and 6 ns later. It releases rst_n from the same clock. The pixel's gain and settle lines drive switches
+# only, and the column's done lines reach the pixels' registers within the bus's own budget, so every output
+# must be settled 4 ns before the next edge.
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 6.0 $inputs
 set_input_delay {*}$outside -min 1.0 $inputs

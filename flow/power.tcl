@@ -1,4 +1,4 @@
-# Idle power of the routed pixel_config with the array's 500 kHz clock, at the typical corner
+# Idle power of a routed logic block with the array's 500 kHz clock, at the typical corner
 
 set results $::env(FLOW_RESULTS)
 read_lib $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Worst slack and routing violations of pixel_config, read from the ORFS reports."""
+"""Worst slack and routing violations of the logic blocks, read from each block's ORFS reports."""
 
 import argparse
 import re
@@ -128,13 +128,26 @@ def figures(reports, logs):
     return {"setup_slack_ns": setup, "hold_slack_ns": hold, "route_violations": violations}
 
 
+def worst(blocks):
+    """The worst of several blocks: least setup and hold slack, and every block's violations."""
+    results = [figures(reports, logs) for reports, logs in blocks]
+    if not results:
+        raise ReportError("no block given")
+    return {"setup_slack_ns": min(result["setup_slack_ns"] for result in results),
+            "hold_slack_ns": min(result["hold_slack_ns"] for result in results),
+            "route_violations": sum(result["route_violations"] for result in results)}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("reports", help="the flow's reports folder")
-    parser.add_argument("logs", help="the flow's logs folder")
+    parser.add_argument("folders", nargs="+", metavar="REPORTS LOGS",
+                        help="each block's reports folder and logs folder, in pairs")
     arguments = parser.parse_args()
+    if len(arguments.folders) % 2:
+        parser.error("folders come in pairs: REPORTS LOGS")
+    pairs = list(zip(arguments.folders[::2], arguments.folders[1::2]))
     try:
-        result = figures(arguments.reports, arguments.logs)
+        result = worst(pairs)
     except ReportError as error:
         print(f"slack.py: {error}", file=sys.stderr)
         return 1

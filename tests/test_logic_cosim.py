@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+RTL = ("column_sequencer.sv", "pixel_register.sv", "pixel_config.sv")
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
 VDD = 1.8
 PERIOD_US = 2.0
@@ -95,7 +96,7 @@ def cosim_log(tmp_path_factory):
     vvp = folder / "build" / "rtl" / "pixel_config.vvp"
     vvp.parent.mkdir(parents=True)
     subprocess.run(["iverilog", "-g2012", "-s", "pixel_config_cosim", "-o", str(vvp),
-                    str(ROOT / "rtl/pixel_config.sv"), str(ROOT / "tb/pixel_config_cosim.sv")], check=True)
+                    *(str(ROOT / "rtl" / name) for name in RTL), str(ROOT / "tb/pixel_config_cosim.sv")], check=True)
     include = (ROOT / "benches/logic.spice").read_text()
     assert "$ROOT/build/rtl/pixel_config.vvp" in include
     include = include.replace("$ROOT/build/rtl/pixel_config.vvp", "./build/rtl/pixel_config.vvp")

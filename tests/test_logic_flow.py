@@ -12,15 +12,16 @@ CASES = ROOT / "tests" / "cases" / "flow"
 FILES = ["6_corner_slack.rpt", "6_finish.rpt", "5_route_drc.rpt", "5_2_route.log"]
 
 
-def run(folder):
+def run(*folders):
     # -B keeps bytecode out of flow/, which the flow target depends on
-    result = subprocess.run([sys.executable, "-B", str(ROOT / "flow" / "slack.py"), str(folder), str(folder)],
+    pairs = [str(path) for folder in folders for path in (folder, folder)]
+    result = subprocess.run([sys.executable, "-B", str(ROOT / "flow" / "slack.py"), *pairs],
                             capture_output=True, text=True, timeout=60)
     return result
 
 
-def figures(folder):
-    result = run(folder)
+def figures(*folders):
+    result = run(*folders)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert len(lines) == 3, result.stdout
@@ -38,8 +39,8 @@ def copy(case, tmp_path):
     return folder
 
 
-def fails(folder, says):
-    result = run(folder)
+def fails(folder, says, *others):
+    result = run(folder, *others)
     assert result.returncode != 0
     assert result.stdout == ""
     assert says in result.stderr, result.stderr
@@ -65,6 +66,34 @@ def test_negative_slack():
 def test_violations_counted():
     found = figures(CASES / "violations")
     assert found["route_violations"] == 3
+
+
+# Two blocks, the worse one first and last
+
+@pytest.mark.parametrize("order", [("met", "negative"), ("negative", "met")])
+def test_worst_of_two_blocks(order):
+    found = figures(*(CASES / case for case in order))
+    assert found["setup_slack_ns"] == pytest.approx(-0.2310, abs=1e-4)
+    assert found["hold_slack_ns"] == pytest.approx(-0.0420, abs=1e-4)
+
+
+@pytest.mark.parametrize("order", [("met", "violations"), ("violations", "met")])
+def test_violations_of_two_blocks_add(order):
+    assert figures(*(CASES / case for case in order))["route_violations"] == 3
+
+
+def test_second_block_missing_a_file(tmp_path):
+    folder = copy("met", tmp_path)
+    (folder / "6_finish.rpt").unlink()
+    fails(CASES / "met", "6_finish.rpt: missing", folder)
+
+
+def test_unpaired_folders():
+    result = subprocess.run([sys.executable, "-B", str(ROOT / "flow" / "slack.py"), str(CASES / "met")],
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "pairs" in result.stderr
 
 
 # Missing and garbled input

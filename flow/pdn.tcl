@@ -1,0 +1,15 @@
+# Power grid of a small logic block: rails on metal1, and metal4 straps close enough for a block a few
+# rows high, where the platform's 27 um pitch finds no room. The pins are the metal4 straps.
+
+add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPWR} -power
+add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPB}
+add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VGND} -ground
+add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VNB}
+global_connect
+
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {met4}
+add_pdn_stripe -grid {grid} -layer {met1} -width {0.48} -pitch {5.44} -offset {0} -followpins
+add_pdn_stripe -grid {grid} -layer {met4} -width {1.600} -pitch {10.880} -offset {2.720}
+add_pdn_connect -grid {grid} -layers {met1 met4}

@@ -22,18 +22,32 @@ The corners are tt (1.8 V, 27 C), ss_cold (slow, 1.7 V, 0 C, resistors and capac
 | sel | input | high connects the follower to the column |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
-`pixel_config` drives g0 to g3 and the two settle lines from the array's 500 kHz configuration clock.
+The pixel's register `pixel_register` drives g0 to g3 and the two settle lines from the array's 500 kHz configuration clock.
+The hold lengths and the counter that times them are shared: one `column_sequencer` at the foot of each column tells every pixel of the column when a hold ends.
 
-| Port of `pixel_config` | Direction | Function |
+| Port of `pixel_register` | Direction | Function |
 |---|---|---|
 | clk | input | configuration clock |
 | rst_n | input | asynchronous reset, active low; hold it low until the supply and vref are up |
-| wr | input | write strobe |
-| addr[1:0] | input | register written: 0 code and settle request, 1 LNA hold, 2 rebuild hold, 3 write hold |
-| data[4:0] | input | at address 0, data[3:0] is the code and data[4] = 1 a settle request; at 1 to 3, a hold of 2^data cycles |
+| load | input | code write to this pixel: the column's code write gated by the pixel's row select |
+| data[4:0] | input | data[3:0] is the code, and data[4] = 1 makes the write a settle request |
+| lna_done, vga_done | input | from the column's sequencer: the LNA hold, or the VGA's hold, ends on this edge |
 | gain[3:0] | output | VGA code, 1111 after reset |
-| settle_lna | output | high from reset until the first settle request, then for the LNA hold after every request |
-| settle_vga | output | high while settle_lna is high and for the longer of the rebuild and write holds after it falls; a code write raises it and restarts its count with the longer of the write hold and the one running |
+| settle_lna | output | high from reset until the pixel's first settle request, then from each request until lna_done |
+| settle_vga | output | high while settle_lna is high, and from then or from a code write until vga_done |
+
+| Port of `column_sequencer` | Direction | Function |
+|---|---|---|
+| clk, rst_n | input | as the pixels' |
+| wr | input | write strobe of the column's bus |
+| addr[1:0] | input | register written: 0 a pixel's code and settle request, 1 LNA hold, 2 rebuild hold, 3 write hold |
+| data[4:0] | input | at address 1 to 3, a hold of 2^data cycles |
+| lna_done | output | the LNA hold after the last settle request ends on this edge |
+| vga_done | output | the longer of the rebuild and write holds after the LNA hold, or the write hold after the last code write, ends on this edge |
+
+A request or a write to any pixel of the column restarts the shared count, so a pixel already in a hold holds longer than its own sequence alone would, and no hold is cut short.
+A pixel that is recording is not touched by another pixel's request.
+`pixel_config` joins one sequencer and one register for the testbenches and the function bench, and passes the former single-pixel logic bench unchanged.
 
 ## Operation
 
