@@ -9,7 +9,11 @@ its own small decks with ideal op-amps or a linear model, and the table says wha
 The landed design was then run at five corners and over longer records (cases A), and a review of
 the plan with a drawn core, power-up holds and five corners worked cases by hand (cases B). Once the
 replica network was added to the LNA's + input, a fresh reviewer given only the specification and
-that changed plan added the cases marked R4, from hand work and its own small decks. Each row is a
+that changed plan added the cases marked R4, from hand work and its own small decks. When the
+pixel's logic was split into a per-pixel register and a sequencer shared by the column, a fresh
+reviewer given only the specification and the split plan added the cases marked R5, from a cycle
+model of the plan's rules in Python (exhaustive sequences of up to six events on four pixels, and
+random runs with hold rewrites); it ran none of the project's tools. Each row is a
 failing case that the review showed, what was done about it, and the run that covers it. Runs are
 ``signoff run signoff/aegnode.toml`` unless the row says otherwise, on the extracted LNA core where
 the row says so. Figures quoted here are in ``doc/datasheet.md`` with the run that made them.
@@ -338,3 +342,50 @@ the row says so. Figures quoted here are in ``doc/datasheet.md`` with the run th
      - The op-amp has both: pfet_01v8_lvt cascodes under the input pair, now gated from vref,
        and nfet cascodes on vcasn. The datasheet says so.
      - none needed
+   * - R5-1
+     - As the plan was written, a code write to one pixel during another pixel's LNA hold could
+       restart the count with the write hold, so the LNA hold ended early (with holds 2^2, 2^1,
+       2^0 most sequences of six events failed in the reviewer's model) or settle_lna stayed high.
+     - serious
+     - The RTL already took a write during the LNA hold inside the LNA branch, leaving the count
+       and exponent alone, which is the reviewer's fix; the plan's text was ambiguous. The column
+       bench now runs a write hold shorter than the LNA hold and writes during LNA holds.
+     - logic_column (``tb/column_tb.sv``), logic_bench
+   * - R5-2
+     - The hold lengths are shared by the column, so rewriting one while another pixel is in a
+       hold cut that pixel's hold: a lower LNA hold and a second request ended the first pixel's
+       LNA hold after 3 cycles instead of 32, and lower rebuild or write holds cut VGA holds.
+     - serious
+     - Fixed in ``column_sequencer``: a request during an LNA hold keeps the longer of the two, and
+       a register ``owed`` carries the VGA hold due after the LNA hold (each request's own, a VGA
+       hold that a request broke into, and the write hold of a write during the LNA hold). Each
+       pixel is now held to the holds in force when it was asked. Of four mutants of these rules,
+       three are caught by the column bench's random run and the fourth (a write during the LNA
+       hold that does not raise ``owed``) by its directed case.
+     - logic_column: random hold rewrites from 2^0 to 2^6 and a directed case; logic_bench with the
+       single-pixel model updated to the same rules
+   * - R5-3
+     - One timer serves the column, so writes more often than the VGA hold keep every pixel of the
+       column that is in a hold from recording, and one pixel's long hold blinds the others.
+     - moderate
+     - No logic change: the datasheet states the controller's rule (batch a column's requests and
+       writes, then leave it quiet for the LNA hold and the longer VGA hold; give no pixel a long
+       hold while others of its column are in one). A pixel that is recording is never touched.
+     - logic_column checks that every asked pixel opens both switches once the column is quiet;
+       no bench bounds a hold under traffic
+   * - R5-4
+     - Each block was timed alone: the sequencer may settle its combinational done lines as late
+       as 16 ns after the edge, while the pixel's register assumed its inputs by 6 ns.
+     - minor
+     - The flow's constraints now give the done lines a budget across the column: the sequencer
+       settles them 10 ns after the edge and the register takes them at 12 ns. At the array's
+       500 kHz the period is 2 us; the column's wire and clock skew are not modelled.
+     - logic_flow (both blocks, slow and fast corners)
+   * - R5-5
+     - The column bench used fixed holds with the write hold longer than the LNA hold, no hold
+       rewrites and no exponent 0, so R5-1 and R5-2 could not be seen.
+     - moderate
+     - The bench now draws hold lengths of 2^0 to 2^6 at random during traffic, owes each pixel the
+       holds in force at its own request or write, and has a directed case for a write hold raised
+       and lowered around a write during another pixel's LNA hold.
+     - logic_column

@@ -26,3 +26,17 @@ set_input_delay {*}$outside -max 6.0 $inputs
 set_input_delay {*}$outside -min 1.0 $inputs
 set_output_delay {*}$outside -max 4.0 $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
+
+# The done lines run up the column from the sequencer to every pixel's register. The sequencer must
+# settle them 10 ns after the edge, and they reach the farthest register by 12 ns.
+foreach name {lna_done vga_done} {
+  set port [get_ports -quiet $name]
+  if {$port eq ""} {
+    continue
+  }
+  if {[get_property $port direction] eq "input"} {
+    set_input_delay {*}$outside -max 12.0 $port
+  } else {
+    set_output_delay {*}$outside -max [expr {$clk_period - 10.0}] $port
+  }
+}

@@ -36,7 +36,7 @@ module pixel_register (
         if (!waiting && lna_done) settle_lna <= 1'b0;
       end else if (!waiting) begin
         if (lna_done) settle_lna <= 1'b0;
-        if (vga_done) settle_vga <= 1'b0;
+        if (vga_done && !settle_lna) settle_vga <= 1'b0;
       end
     end
   end

@@ -5,7 +5,7 @@ module column_tb;
 
   localparam int PERIOD = 2000;
   localparam int PIXELS = 4;
-  localparam int RANDOM_CYCLES = 40000;
+  localparam int RANDOM_CYCLES = 60000;
   localparam int SHOWN_FAILURES = 20;
 
   localparam logic [1:0] CODE = 2'd0;
@@ -13,10 +13,8 @@ module column_tb;
   localparam logic [1:0] REBUILD_HOLD = 2'd2;
   localparam logic [1:0] WRITE_HOLD = 2'd3;
 
-  // short holds, so that requests and writes often overlap another pixel's hold
-  localparam int LNA = 3;
-  localparam int REBUILD = 6;
-  localparam int WRITE = 4;
+  // short holds, rewritten at random, so that requests and writes often overlap another pixel's hold
+  localparam int LONGEST = 6;
 
   logic             clk = 1'b0;
   logic             rst_n = 1'b0;
@@ -56,6 +54,10 @@ module column_tb;
   longint     requested_at [PIXELS];
   longint     written_at [PIXELS];
   longint     lna_fell_at [PIXELS];
+  int         lna_owed [PIXELS];
+  int         rebuild_owed [PIXELS];
+  int         write_owed [PIXELS];
+  int         lna_now, rebuild_now, write_now;
   logic [PIXELS-1:0] lna_before, vga_before;
   bit         lna_strobe, vga_strobe;
 
@@ -66,8 +68,15 @@ module column_tb;
       requested_at[index] = -1;
       written_at[index]   = -1;
       lna_fell_at[index]  = -1;
+      lna_owed[index]     = 0;
+      rebuild_owed[index] = 0;
+      write_owed[index]   = 0;
     end
   end
+
+  function automatic int later(input int a, input int b);
+    return (a > b) ? a : b;
+  endfunction
 
   function automatic longint span(input int exponent);
     return longint'(1) << exponent;
@@ -80,16 +89,27 @@ module column_tb;
       lna_strobe = lna_done;
       vga_strobe = vga_done;
       edge_index++;
+      // each pixel is owed the holds in force on the edge of its own request or write
       for (int index = 0; index < PIXELS; index++) begin
         if (wr && addr == CODE && select[index]) begin
           code[index]       = data[3:0];
           written_at[index] = edge_index;
+          write_owed[index] = write_now;
           if (data[4]) begin
             waiting[index]      = 1'b0;
             requested_at[index] = edge_index;
+            lna_owed[index]     = lna_now;
+            rebuild_owed[index] = later(rebuild_now, write_now);
           end
         end
       end
+      if (wr)
+        case (addr)
+          LNA_HOLD:     lna_now = data;
+          REBUILD_HOLD: rebuild_now = data;
+          WRITE_HOLD:   write_now = data;
+          default:      ;
+        endcase
       #1;
       for (int index = 0; index < PIXELS; index++) begin
         check(gain[index] === code[index], $sformatf("pixel %0d: gain %b, expected %b", index, gain[index], code[index]));
@@ -101,18 +121,18 @@ module column_tb;
         if (lna_before[index] && !settle_lna[index]) begin
           lna_fell_at[index] = edge_index;
           check(lna_strobe, $sformatf("pixel %0d: settle_lna fell without lna_done", index));
-          check(edge_index - requested_at[index] >= span(LNA),
+          check(edge_index - requested_at[index] >= span(lna_owed[index]),
                 $sformatf("pixel %0d: settle_lna held %0d edges after its request, under %0d", index,
-                          edge_index - requested_at[index], span(LNA)));
+                          edge_index - requested_at[index], span(lna_owed[index])));
         end
         if (vga_before[index] && !settle_vga[index]) begin
           check(vga_strobe, $sformatf("pixel %0d: settle_vga fell without vga_done", index));
-          check(edge_index - lna_fell_at[index] >= span(REBUILD),
+          check(edge_index - lna_fell_at[index] >= span(rebuild_owed[index]),
                 $sformatf("pixel %0d: settle_vga held %0d edges after settle_lna fell, under %0d", index,
-                          edge_index - lna_fell_at[index], span(REBUILD)));
-          check(edge_index - written_at[index] >= span(WRITE),
+                          edge_index - lna_fell_at[index], span(rebuild_owed[index])));
+          check(edge_index - written_at[index] >= span(write_owed[index]),
                 $sformatf("pixel %0d: settle_vga held %0d edges after its write, under %0d", index,
-                          edge_index - written_at[index], span(WRITE)));
+                          edge_index - written_at[index], span(write_owed[index])));
         end
       end
     end
@@ -131,20 +151,45 @@ module column_tb;
 
   int requests = 0;
   int plain_writes = 0;
+  int rewrites = 0;
   int target;
   logic [4:0] value;
 
   initial begin
+    lna_now     = 9;
+    rebuild_now = 16;
+    write_now   = 9;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
-    write(LNA_HOLD, 5'(LNA), '0);
-    write(REBUILD_HOLD, 5'(REBUILD), '0);
-    write(WRITE_HOLD, 5'(WRITE), '0);
+    write(LNA_HOLD, 5'd3, '0);
+    write(REBUILD_HOLD, 5'd6, '0);
+    write(WRITE_HOLD, 5'd1, '0);
+
+    // A write hold raised and lowered again around a write during another pixel's LNA hold
+    write(LNA_HOLD, 5'd3, '0);
+    write(REBUILD_HOLD, 5'd0, '0);
+    write(WRITE_HOLD, 5'd0, '0);
+    write(CODE, 5'b10011, 4'b0010);
+    repeat (2 * span(LONGEST) + 2) @(negedge clk);
+    write(CODE, 5'b10101, 4'b0001);
+    write(WRITE_HOLD, 5'd4, '0);
+    write(CODE, 5'b00110, 4'b0010);
+    write(WRITE_HOLD, 5'd0, '0);
+    repeat (2 * span(LONGEST) + 2) @(negedge clk);
+    write(LNA_HOLD, 5'd3, '0);
+    write(REBUILD_HOLD, 5'd6, '0);
+    write(WRITE_HOLD, 5'd1, '0);
 
     // pixel 3 is never asked, so it waits with both switches closed throughout
     for (int cycle = 0; cycle < RANDOM_CYCLES; cycle++) begin
       @(negedge clk);
-      if ($urandom(seed) % 16 == 0) begin
+      if ($urandom(seed) % 64 == 0) begin
+        wr     = 1'b1;
+        addr   = 2'(1 + $urandom(seed) % 3);
+        data   = 5'($urandom(seed) % (LONGEST + 1));
+        select = '0;
+        rewrites++;
+      end else if ($urandom(seed) % 16 == 0) begin
         target = $urandom(seed) % (PIXELS - 1);
         value  = 5'($urandom(seed));
         wr     = 1'b1;
@@ -162,15 +207,15 @@ module column_tb;
     select = '0;
 
     // Quiet column: every asked pixel must open both switches within one full sequence
-    repeat (span(LNA) + span(REBUILD) + 2) @(negedge clk);
+    repeat (2 * span(LONGEST) + 2) @(negedge clk);
     for (int index = 0; index < PIXELS - 1; index++)
       if (!waiting[index])
         check(settle_lna[index] === 1'b0 && settle_vga[index] === 1'b0,
               $sformatf("pixel %0d: a switch still closed after the column went quiet", index));
     check(settle_lna[PIXELS-1] === 1'b1 && settle_vga[PIXELS-1] === 1'b1, "the pixel never asked opened a switch");
 
-    $display("checked %0d clock edges, with %0d settle requests and %0d plain writes to %0d pixels",
-             edge_index, requests, plain_writes, PIXELS - 1);
+    $display("checked %0d clock edges, with %0d settle requests, %0d plain writes to %0d pixels and %0d hold writes",
+             edge_index, requests, plain_writes, PIXELS - 1, rewrites);
     $display("failures = %0d", failures);
     $finish;
   end

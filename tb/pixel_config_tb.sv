@@ -41,7 +41,7 @@ module pixel_config_tb;
   longint     edge_index;
   bit         waiting;
   longint     lna_end, vga_end;
-  int         vga_exponent;
+  int         vga_exponent, lna_exponent, owed;
   int         model_lna_hold, model_rebuild_hold, model_write_hold;
   logic [3:0] expected_gain;
   logic       expected_lna, expected_vga;
@@ -61,6 +61,8 @@ module pixel_config_tb;
     lna_end            = 0;
     vga_end            = 0;
     vga_exponent       = 0;
+    lna_exponent       = 0;
+    owed               = 0;
     model_lna_hold     = 9;
     model_rebuild_hold = 16;
     model_write_hold   = 9;
@@ -75,13 +77,27 @@ module pixel_config_tb;
     vga_before = expected_vga;
     edge_index++;
 
+    // A request never shortens a running LNA hold, and the VGA hold owed after it covers every
+    // request's own, a VGA hold that it broke into, and any write during the LNA hold
     if (write && where == CODE && value[4]) begin
+      if (!waiting && lna_before) begin
+        lna_exponent = later(model_lna_hold, lna_exponent);
+        owed         = later(owed, later(model_rebuild_hold, model_write_hold));
+      end else if (!waiting && vga_before) begin
+        lna_exponent = model_lna_hold;
+        owed         = later(vga_exponent, later(model_rebuild_hold, model_write_hold));
+      end else begin
+        lna_exponent = model_lna_hold;
+        owed         = later(model_rebuild_hold, model_write_hold);
+      end
       waiting = 1'b0;
-      lna_end = edge_index + span(model_lna_hold);
+      lna_end = edge_index + span(lna_exponent);
     end else if (lna_before) begin
       if (!waiting && edge_index == lna_end) begin
-        vga_exponent = later(model_rebuild_hold, model_write_hold);
+        vga_exponent = later(owed, later(model_rebuild_hold, model_write_hold));
         vga_end      = edge_index + span(vga_exponent);
+      end else if (!waiting && write && where == CODE) begin
+        owed = later(owed, model_write_hold);
       end
     end else if (write && where == CODE) begin
       vga_exponent = vga_before ? later(vga_exponent, model_write_hold) : model_write_hold;

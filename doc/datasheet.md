@@ -45,8 +45,10 @@ The hold lengths and the counter that times them are shared: one `column_sequenc
 | lna_done | output | the LNA hold after the last settle request ends on this edge |
 | vga_done | output | the longer of the rebuild and write holds after the LNA hold, or the write hold after the last code write, ends on this edge |
 
-A request or a write to any pixel of the column restarts the shared count, so a pixel already in a hold holds longer than its own sequence alone would, and no hold is cut short.
+A request or a write to any pixel of the column restarts the shared count, so a pixel already in a hold holds longer than its own sequence alone would.
+No event moves a hold's end earlier: a request during an LNA hold keeps the longer of the two, and the VGA hold after it covers every pixel that was asked, at the hold lengths in force when it was asked.
 A pixel that is recording is not touched by another pixel's request.
+Because one counter serves the column, the controller should batch a column's requests and writes and then leave the column quiet for the LNA hold and the longer VGA hold; writes more often than the VGA hold keep every pixel of the column that is in a hold from recording, and one pixel's long hold (the 2^28-cycle holds at 0 C) holds the others with it.
 `pixel_config` joins one sequencer and one register for the testbenches and the function bench, and passes the former single-pixel logic bench unchanged.
 
 ## Operation
