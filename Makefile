@@ -39,12 +39,24 @@ build/rtl/column_tb.vvp: rtl/column_sequencer.sv rtl/pixel_register.sv tb/column
 benches: benches/generate.py
 	$(PYTHON) benches/generate.py
 
-# The LNA core's GDS
+# The drawn blocks' GDS; every block script takes its primitives from layout/lna_core.py
 .PHONY: layout
-layout: build/gds/aeg_lna_core.gds
+layout: build/gds/aeg_lna_core.gds build/gds/aeg_vga_core.gds build/gds/aeg_bias.gds build/gds/aeg_buffer.gds build/gds/aeg_select.gds
 
 build/gds/aeg_lna_core.gds: layout/lna_core.py
 	$(PYTHON) layout/lna_core.py --out $@
+
+build/gds/aeg_vga_core.gds: layout/vga_core.py layout/lna_core.py
+	$(PYTHON) layout/vga_core.py --out $@
+
+build/gds/aeg_bias.gds: layout/bias.py layout/lna_core.py
+	$(PYTHON) layout/bias.py --out $@
+
+build/gds/aeg_buffer.gds: layout/buffer.py layout/lna_core.py
+	$(PYTHON) layout/buffer.py --out $@
+
+build/gds/aeg_select.gds: layout/select_switch.py layout/lna_core.py
+	$(PYTHON) layout/select_switch.py --out $@
 
 # The pixel's register and the column's sequencer, each through the stock ORFS flow on sky130hd
 # (flow/run.sh, about two minutes each); flow/slack.py reads their reports

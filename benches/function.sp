@@ -22,12 +22,12 @@ VS src bath sin(0 1m 1k 3m)
 .ic v(xpix.xl.xst.replica)={vref} v(xpix.xl.xst.r1)={vref} v(xpix.xl.xst.r2)={vref} v(xpix.xl.xst.r3)={vref}
 .ic v(xpix.xl.xst.r4)={vref} v(xpix.xl.xst.r5)={vref} v(xpix.xl.xst.r6)={vref}
 .ic v(xpix.xl.xst.r7)={vref} v(xpix.xl.xst.r8)={vref} v(xpix.xl.xst.r9)={vref}
-.ic v(xpix.xv.xcore.inn)={vref}
-.ic v(xpix.xv.xcore.xs.n1)={vref} v(xpix.xv.xcore.xs.n2)={vref} v(xpix.xv.xcore.xs.n3)={vref}
-.ic v(xpix.xv.xcore.xs.n4)={vref} v(xpix.xv.xcore.xs.n5)={vref} v(xpix.xv.xcore.xs.n6)={vref}
-.ic v(xpix.xv.xcore.xs.n7)={vref} v(xpix.xv.xcore.xs.n8)={vref} v(xpix.xv.xcore.xs.n9)={vref}
-.ic v(xpix.xv.xcore.xs.n10)={vref} v(xpix.xv.xcore.xs.n11)={vref} v(xpix.xv.xcore.xs.n12)={vref}
-.ic v(xpix.xv.xcore.xs.n13)={vref}
+.ic v(xpix.xv.xst.inn)={vref}
+.ic v(xpix.xv.xst.n1)={vref} v(xpix.xv.xst.n2)={vref} v(xpix.xv.xst.n3)={vref}
+.ic v(xpix.xv.xst.n4)={vref} v(xpix.xv.xst.n5)={vref} v(xpix.xv.xst.n6)={vref}
+.ic v(xpix.xv.xst.n7)={vref} v(xpix.xv.xst.n8)={vref} v(xpix.xv.xst.n9)={vref}
+.ic v(xpix.xv.xst.n10)={vref} v(xpix.xv.xst.n11)={vref} v(xpix.xv.xst.n12)={vref}
+.ic v(xpix.xv.xst.n13)={vref}
 
 * configuration port
 * The sequencer runs from a 50 kHz clock, a tenth of the array's, to save the pixel a time step at

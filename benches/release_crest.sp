@@ -48,12 +48,12 @@
 .ic v(xpix.xl.xst.replica)={well_start} v(xpix.xl.xst.r1)={well_start} v(xpix.xl.xst.r2)={well_start} v(xpix.xl.xst.r3)={well_start}
 .ic v(xpix.xl.xst.r4)={well_start} v(xpix.xl.xst.r5)={well_start} v(xpix.xl.xst.r6)={well_start}
 .ic v(xpix.xl.xst.r7)={well_start} v(xpix.xl.xst.r8)={well_start} v(xpix.xl.xst.r9)={well_start}
-.ic v(xpix.xv.xcore.inn)={well_start}
-.ic v(xpix.xv.xcore.xs.n1)={well_start} v(xpix.xv.xcore.xs.n2)={well_start} v(xpix.xv.xcore.xs.n3)={well_start}
-.ic v(xpix.xv.xcore.xs.n4)={well_start} v(xpix.xv.xcore.xs.n5)={well_start} v(xpix.xv.xcore.xs.n6)={well_start}
-.ic v(xpix.xv.xcore.xs.n7)={well_start} v(xpix.xv.xcore.xs.n8)={well_start} v(xpix.xv.xcore.xs.n9)={well_start}
-.ic v(xpix.xv.xcore.xs.n10)={well_start} v(xpix.xv.xcore.xs.n11)={well_start} v(xpix.xv.xcore.xs.n12)={well_start}
-.ic v(xpix.xv.xcore.xs.n13)={well_start}
+.ic v(xpix.xv.xst.inn)={well_start}
+.ic v(xpix.xv.xst.n1)={well_start} v(xpix.xv.xst.n2)={well_start} v(xpix.xv.xst.n3)={well_start}
+.ic v(xpix.xv.xst.n4)={well_start} v(xpix.xv.xst.n5)={well_start} v(xpix.xv.xst.n6)={well_start}
+.ic v(xpix.xv.xst.n7)={well_start} v(xpix.xv.xst.n8)={well_start} v(xpix.xv.xst.n9)={well_start}
+.ic v(xpix.xv.xst.n10)={well_start} v(xpix.xv.xst.n11)={well_start} v(xpix.xv.xst.n12)={well_start}
+.ic v(xpix.xv.xst.n13)={well_start}
 
 * supply, reference and bath ramp together; the tone runs from the start
 VDD vdd 0 pwl(0 0 10u {vdd})

@@ -15,14 +15,20 @@ VS src bath 0
 xunit unit xpix.vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vunit unit 0 0
 
+* The extracted bias renames its devices, so the injector's current into ngate is read from a copy
+* whose source a follower holds at ngate.
+XCOPY vdd xpix.vbp sensed vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+VSENSE sensed copied 0
+EGATE copied 0 xpix.xb.ngate 0 1
+
 .control
-save i(vunit) v(xpix.vcasn) @m.xpix.xb.xminject.msky130_fd_pr__nfet_01v8[id]
+save i(vunit) v(xpix.vcasn) i(vsense)
 
 * fast ramp, timed from its start
 tran 0.1u 300u 0 0.2u
 let final = 0
 meas tran final avg i(vunit) from=280u to=300u
-let injector = @m.xpix.xb.xminject.msky130_fd_pr__nfet_01v8[id]
+let injector = i(vsense)
 meas tran injected avg injector from=280u to=300u
 let outside = abs(i(vunit) - final) gt 0.05 * abs(final)
 let settle_us = 1e6 * vecmax(outside * time)

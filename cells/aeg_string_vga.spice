@@ -1,7 +1,7 @@
 * Diode-string pseudo-resistor, 14 pairs for 2.1 Hz with C2' = 40 fF at 70 C, about 0.22 V of leakage drop
-.subckt aeg_string_vga a b vss
-
-* pairs
+* Every inner node is a port: its well's junction to the substrate is no layout device, so
+* aeg_vga_wells puts it back beside the drawn core on these nodes.
+.subckt aeg_string_vga a n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 b
 XP1 a n1 aeg_diode_pair
 XP2 n1 n2 aeg_diode_pair
 XP3 n2 n3 aeg_diode_pair
@@ -16,21 +16,4 @@ XP11 n10 n11 aeg_diode_pair
 XP12 n11 n12 aeg_diode_pair
 XP13 n12 n13 aeg_diode_pair
 XP14 n13 b aeg_diode_pair
-
-* well to substrate, one well a node
-DW0 vss a sky130_fd_pr__model__parasitic__diode_ps2nw area=1.6 pj=5.2 $ end well, one diode and its tap
-DW1 vss n1 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ two diodes and a tap, 0.84 x 2.8 um
-DW2 vss n2 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ two diodes and a tap, 0.84 x 2.8 um
-DW3 vss n3 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ two diodes and a tap, 0.84 x 2.8 um
-DW4 vss n4 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ two diodes and a tap, 0.84 x 2.8 um
-DW5 vss n5 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ two diodes and a tap, 0.84 x 2.8 um
-DW6 vss n6 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ two diodes and a tap, 0.84 x 2.8 um
-DW7 vss n7 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ two diodes and a tap, 0.84 x 2.8 um
-DW8 vss n8 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ two diodes and a tap, 0.84 x 2.8 um
-DW9 vss n9 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ two diodes and a tap, 0.84 x 2.8 um
-DW10 vss n10 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ two diodes and a tap, 0.84 x 2.8 um
-DW11 vss n11 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ two diodes and a tap, 0.84 x 2.8 um
-DW12 vss n12 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ two diodes and a tap, 0.84 x 2.8 um
-DW13 vss n13 sky130_fd_pr__model__parasitic__diode_ps2nw area=2.4 pj=7.2 $ two diodes and a tap, 0.84 x 2.8 um
-DW14 vss b sky130_fd_pr__model__parasitic__diode_ps2nw area=1.6 pj=5.2 $ end well, one diode and its tap
 .ends aeg_string_vga

@@ -278,7 +278,7 @@ def stage_parameters(blocks_1111, blocks_0000, figures):
     epsl = float((interpolate(f, inp/lna, 100.0)).real)
 
     # VGA: currents in units of its input capacitance at code 1111
-    vin, vinn, vref, vga, col = (column(v, name) for name in ("v(vin)", "v(xv.xcore.inn)", "v(vref_vga)", "v(vga)", "v(col_out)"))
+    vin, vinn, vref, vga, col = (column(v, name) for name in ("v(vin)", "v(xv.xst.inn)", "v(vref_vga)", "v(vga)", "v(col_out)"))
     unit = 2j*math.pi*f*(vin - vinn)
     vga_fit = fit_feedback(f, unit, vinn - vga, vinn, pairs("vga"), fit_band(f, unit, vinn - vga))
     a0v, gbwv = opamp(f, -vga/(vinn - vref))

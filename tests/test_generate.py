@@ -42,6 +42,7 @@ def test_generated_files_are_current():
     for name, text in (("dc_helpers.spice", generate.helpers(generate.PIXEL)), ("loop_helpers.spice", generate.helpers(generate.LOOP)),
                        ("chain_noise.sp", generate.noise_deck()), ("lna_loop.sp", generate.loop_deck("lna")),
                        ("vga_loop.sp", generate.loop_deck("vga")), ("core_loop.sp", generate.core_loop_deck()),
+                       ("vga_core_loop.sp", generate.vga_core_loop_deck()),
                        ("model_blocks.sp", generate.model_blocks_deck()), ("model_chain.sp", generate.model_chain_deck()),
                        ("model_noise.sp", generate.model_pixel_deck(noise_only=True)),
                        ("model_pixel.sp", generate.model_pixel_deck(noise_only=False)),

@@ -153,10 +153,10 @@ def test_stage_parameters_of_known_blocks():
     # VGA at 1111 from 1 V on 480 fF, at 0000 on 30 fF, and the follower at 0.96
     vinn, vga = stage((S*480e-15, -S*480e-15), -1/(opamp*2), 40e-15, 1.8e12, 4e-15, 2e-14, 0.1e-12, extract.pairs("vga"))
     blocks = {"v(pad)": pad + 0*S, "i(vpad)": S*c1*(pad - inn) + S*extract.CPAD*pad, "v(xl.xst.inn)": inn,
-              "v(xl.xst.inp)": eps*lna, "v(lna)": lna, "v(vin)": 1 + 0*S, "v(xv.xcore.inn)": vinn, "v(vref_vga)": 0*S,
+              "v(xl.xst.inp)": eps*lna, "v(lna)": lna, "v(vin)": 1 + 0*S, "v(xv.xst.inn)": vinn, "v(vref_vga)": 0*S,
               "v(vga)": vga, "v(col_out)": 0.96*vga}
     at100 = extract.interpolate(F, vga, 100.0)/16
-    code0 = (np.array([100.0]), {"v(vin)": np.array([1 + 0j]), "v(xv.xcore.inn)": np.array([0j]), "v(vga)": np.array([at100])})
+    code0 = (np.array([100.0]), {"v(vin)": np.array([1 + 0j]), "v(xv.xst.inn)": np.array([0j]), "v(vga)": np.array([at100])})
     figures = {"lna_offset": 0.08, "vga_offset": 0.2, "vga_dc": 0.65, "col_dc": 1.0}
     found, misfits = extract.stage_parameters((F, blocks), code0, figures)
     assert found["c1"] == pytest.approx(c1, rel=1e-3) and found["c2l"] == pytest.approx(35e-15, rel=1e-3)

@@ -220,3 +220,40 @@ Magic gives each string node's joined diffusion to one of its diodes and writes 
 Nine of the twenty diodes in each string carry it, so at 0 C six of the ten extracted pairs conduct about 700 times more than drawn, and the cold drop sat in the other four.
 With those devices given as=1e-6 by hand in a copy of the extracted netlist, the extracted core follows the schematic at 0 C, and at ff_hot the power-up record reads 0.345 s instead of 0.327 s and the request record 0.215 s instead of 0.210 s.
 This stays open in `signoff/pending`, because the netlist is the sign-off extraction; the schematic's figures stand beside the extracted ones in `README.md`.
+
+## The select switch at ss_cold
+
+Once the select switch was drawn and held to its own row (a pole above 10 MHz on the column's 2 pF, so at most 7.9 kOhm), the standard-threshold pair read 79.6 kOhm at ss_cold.
+At 1.7 V and 0 C, with the follower's output near 0.85 to 0.95 V, body effect leaves both devices at the edge of conduction, and four times the width still gave 33 kOhm.
+The follower's output also reaches from about 0.27 to 1.24 V, not the 0.9 to 1.5 V that the switch was first sized for, so its bench now sweeps 0.25 to 1.5 V.
+The switch is now an nfet_01v8_lvt (w=1 l=0.15) and a pfet_01v8_lvt (w=4 l=0.35, the lvt pfet's shortest length), 4.8 kOhm at worst.
+A deselected lvt switch leaks more onto a shared column than the standard pair did; one pixel is on the column in every bench, so that leakage has not been simulated.
+
+## The bias layout's shared tap
+
+The vbp unit row sits against the lvt mirror's last tap, and both rows drew that tap's contact column, at 4 and 2 um heights with different contact pitches.
+Their licons and mcons overlapped below the minimum spacing (KLayout licon.2 and ct.2, Magic mcon.2).
+The second row now leaves its first tap to the row on its left.
+
+## The startup bench on the drawn bias
+
+`benches/startup.sp` read the injector's current as a device's drain current, and Magic renames the devices of an extracted block, so every run on the drawn bias stopped with no such vector.
+The bench now reads it from a copy of the injector whose source a follower holds at the bias's ngate.
+
+## The pixel's register in the flow
+
+The pixel's own logic is about 500 um2 of cells, and the platform's power grid, with metal4 and metal5 straps at a 27 um pitch, found no room in a core 25 um wide (PDN-0185).
+Both logic blocks now take a grid of their own, with metal1 rails and metal4 straps at a 10.9 um pitch and no metal5, so that the pixel's own wiring can use metal5 over them.
+
+## VGA core layout
+
+The kit's inverter cells came out five times too large, because gdstk copies a cell's coordinates as they are and the kit's file uses 1 nm database units against the script's 5 nm. The script's library now takes the kit file's units.
+Magic keeps a MIM unit 1.34 um from metal3 of another net, which the KLayout deck does not check, and the dummies' ties and the plates' drops between units of different nets gave 48 errors. Each tie now faces a unit of its own net, and C2' leaves through two ring units whose plates are both on out.
+The transmission gates' poly contacts sat 0.195 um from p+ diffusion, where Magic wants 0.235 um, and the gate rows moved up 0.04 um.
+In the first LVS the switch strip's vref and settle_on lines reached their trunks without via1, so the op-amp's vref gates and the switch's body made a net of their own and the switch's gate floated.
+
+## The VGA string in the extraction
+
+The extraction writes as=0 on 13 of the 28 diodes of the VGA string, as it does on the LNA's (see "Extracted diodes with no source area"), so the hot string conducts too much.
+With the VGA core drawn, the VGA's offset at 70 C falls from 218.5 to 132 mV and the lower band edge at sf_hot rises from 3.36 to 4.02 Hz, under the 5 Hz limit but with 0.98 Hz of margin against 1.63 Hz before.
+A copy of the extraction with the schematic's junction sizes put back gives 3.08 Hz and 218.5 mV, so the drawn wiring is not the cause; the row stays met on the extraction, and the tool's part is in `signoff/pending`.
