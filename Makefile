@@ -4,11 +4,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/aegnode.toml
 
-.PHONY: all gmid rtl benches test signoff settle-long settle-cold crossings area replay plots clean
+.PHONY: all gmid rtl benches test signoff settle-long settle-cold crossings replay plots clean
 
 comma := ,
 
-all: gmid rtl layout flow model
+all: gmid rtl layout flow pixel model
 
 gmid: build/gmid/nfet_01v8_tt_27C.csv
 
@@ -57,6 +57,19 @@ build/gds/aeg_buffer.gds: layout/buffer.py layout/lna_core.py
 
 build/gds/aeg_select.gds: layout/select_switch.py layout/lna_core.py
 	$(PYTHON) layout/select_switch.py --out $@
+
+# The whole pixel from the drawn blocks and the pixel's register as the flow placed it, and its picture
+BLOCK_GDS := build/gds/aeg_lna_core.gds build/gds/aeg_vga_core.gds build/gds/aeg_bias.gds build/gds/aeg_buffer.gds build/gds/aeg_select.gds
+REGISTER_GDS := build/flow/pixel_register/results/sky130hd/pixel_register/base/6_final.gds
+
+.PHONY: pixel
+pixel: build/gds/aeg_channel.gds doc/pixel.png
+
+build/gds/aeg_channel.gds: layout/pixel.py $(BLOCK_GDS) build/flow/pixel_register.done
+	$(PYTHON) layout/pixel.py --out $@
+
+doc/pixel.png: build/gds/aeg_channel.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $< $@ --width 700
 
 # The pixel's register and the column's sequencer, each through the stock ORFS flow on sky130hd
 # (flow/run.sh, about two minutes each); flow/slack.py reads their reports
@@ -112,11 +125,6 @@ release-crest: all
 # The lower band edge against the voltage across the LNA's string while it rebuilds after a request
 rebuild-edge: all
 	$(SIGNOFF) sim $(CONFIG) rebuild_edge --corner sf_hot,ff_hot,fs_hot --out build/signoff/rebuild_edge
-
-# The channel's area: the drawn core from the last signoff/lna_core.toml run, the logic as the flow placed
-# it, and the other blocks estimated from their schematics
-area: all
-	$(PYTHON) layout/area.py --report build/signoff/lna_core/report.json --flow-report build/flow/work/logs/sky130hd/pixel_config/base/6_report.json
 
 # The ten-second action-potential train through the model of tt and sf_hot, parameters from the model bench,
 # and its plot doc/replay.png

@@ -35,6 +35,9 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.65
 
 # Timing repair
+# Magic's full rules mark licon.8a twice in every clkdlybuf4s15, at a 0.01 um poly jog beside its input
+# contact, and the pixel's own DRC runs Magic over the register
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s15_1 sky130_fd_sc_hd__clkdlybuf4s15_2
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT = 100

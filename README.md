@@ -46,7 +46,7 @@ The worst of the five corners is given, with its margin to the specification's l
 | whole pixel with its logic | 200 to 320 V/V | 216.0 V/V (245.2 at tt) | ss_cold | 16.0 V/V | function, extracted |
 | model's passband gain against the transistors, 16 codes | 5 % or less | 0.58 % | fs_hot | 4.42 % | model, model against the extracted chain |
 | logic bench, reset test, column bench | 0 failures | 0, 0, 0 | Icarus | | logic_bench, logic_reset, logic_column |
-| routed logic: setup and hold slack, 5 % derate, 50 MHz | 0 ns or more | 0.63 ns, 0.19 ns | slow, fast | 0.63 ns, 0.19 ns | logic_flow, routed layout of both blocks |
+| routed logic: setup and hold slack, 5 % derate, 50 MHz | 0 ns or more | 0.68 ns, 0.19 ns | slow, fast | 0.68 ns, 0.19 ns | logic_flow, routed layout of both blocks |
 | routed logic: violations | 0 | 0 | | | logic_flow, routed layout |
 
 Each drawn block has a configuration of its own, with one row on the block alone, and each passes Magic's and KLayout's DRC with no error and matches its schematic in netgen (`signoff run signoff/NAME.toml`, SIGNOFF PASS for each):
@@ -70,7 +70,7 @@ Drawing the VGA core, the bias, the follower and the select switch moved these f
 | VGA loop phase margin, fs_hot, code 0 | 77.2 degrees | 71.7 degrees | the drawn VGA core's input node: 2.6 fF to the op-amp's sp node under Cc's plate and 5.3 fF to vss |
 | model's gain against the transistors | 0.0016 % | 0.58 % | the drawn bank's units differ a little in their parasitics, and the model takes its parameters at codes 0000 and 1111 only |
 | input noise, sf_hot | 45.7 uVrms | 45.3 uVrms | not traced |
-| setup slack of the routed logic | 4.17 ns | 0.63 ns | the logic's split: the column's done lines now have a 10 ns budget across the column |
+| setup slack of the routed logic | 4.17 ns | 0.68 ns | the logic's split: the column's done lines now have a 10 ns budget across the column |
 
 Magic gives each string node's joined diffusion to one of its two diodes and writes no area on the other, and ngspice's BSIM4 gives a junction of no area a fixed 1e-14 A of saturation current, so the extracted strings conduct more than the drawn ones: their leakage drops and offsets are lower and their band edges higher, and when cold they conduct about 700 times too much per such diode (`doc/failures.md`).
 This stands in `signoff/pending` as a limit of the sign-off's extraction, with hand-mended copies of the extraction beside the figures.
@@ -83,17 +83,17 @@ The project needs ngspice 45, Icarus Verilog, Yosys, OpenVAF, OpenROAD with its 
 `signoff` is the project's sign-off: only `SIGNOFF PASS` on the last line of its output is signed off.
 `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which says what is not met or not built yet and why.
 
-`make` builds the gm/ID tables, the logic's simulation models, the LNA core's layout (`build/gds/aeg_lna_core.gds`), the Verilog-A model (`build/model/aegnode.osdi`) and `pixel_config` through the OpenROAD flow (`build/flow/`, about two minutes).
-Then run every bench at every corner, and the drawn core's DRC, LVS and loop:
+`make` builds the gm/ID tables, the logic's simulation models, every block's layout (`build/gds/`), the pixel's register and the column's sequencer through the OpenROAD flow (`build/flow/`, about two minutes each), the assembled pixel (`build/gds/aeg_channel.gds` and its picture `doc/pixel.png`) and the Verilog-A model (`build/model/aegnode.osdi`).
+Then run every bench at every corner, and each drawn block's DRC, LVS and own row:
 
     make signoff
-    signoff run signoff/lna_core.toml
+    signoff run signoff/lna_core.toml      # and vga_core, bias, buffer, select, channel
 
 Run the tests of the project's own measurements, bench generator, model, flow reader and logic:
 
     make test
 
-Records too long for CI are make targets, and their results are in `doc/crossings.md` and `doc/datasheet.md`: `make settle-long` runs the settle bench at the typical corner from empty wells with 100 s windows, `make settle-cold` at ss_cold with 30 min windows, `make crossings` each block's shortest bench at the crossings of the ranges that no corner covers, `make release-crest` and `make rebuild-edge` the two settle rules of the datasheet, `make replay` a ten-second action-potential train through the model, and `make area` the channel's area.
+Records too long for CI are make targets, and their results are in `doc/crossings.md` and `doc/datasheet.md`: `make settle-long` runs the settle bench at the typical corner from empty wells with 100 s windows, `make settle-cold` at ss_cold with 30 min windows, `make crossings` each block's shortest bench at the crossings of the ranges that no corner covers, `make release-crest` and `make rebuild-edge` the two settle rules of the datasheet, and `make replay` a ten-second action-potential train through the model.
 `make plots` draws the datasheet's plots from the last sign-off run.
-`.ci/run` installs what the project uses, builds everything from source, runs the tests and both sign-off configurations, and prints `signoff/pending`.
+`.ci/run` installs what the project uses, builds everything from source, runs the tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 On a clean clone with an empty HOME it took 9 min 16 s on 8 cores, 6 min 55 s of it the two sign-off runs (SIGNOFF OPEN for `aegnode`, with only the project's row record_after_power_up failing, and SIGNOFF PASS for `lna_core`); the OpenROAD flow takes about 100 s of the build.

@@ -3,11 +3,11 @@
 Aegnode records the membrane potential of one cell through a 1 pF nanoelectrode and drives it, amplified about 250 times, onto a column line.
 The electrode's double-layer capacitance couples the signal onto the pad, C1 (8 pF) carries it into a capacitive-feedback LNA, and a 4-bit variable-gain stage and a pfet source follower follow.
 Both stages set their gain with capacitor ratios and their lower band edge with a pseudo-resistor: a string of anti-parallel pfet diodes across the feedback capacitor.
-A small configuration register and settle sequencer (`pixel_config`) sets the gain code and shorts each string while the channel settles.
+A small register in the pixel (`pixel_register`) sets the gain code and shorts each string while the channel settles, timed by a settle sequencer that the column shares (`column_sequencer`).
 The channel runs from one supply of 1.7 to 1.9 V at 0 to 70 C on SKY130 and draws about 11 uW with its configuration clock stopped.
 
 Unless a row says otherwise, every figure is from `signoff run signoff/aegnode.toml` on the committed design, with code 1111 and referred to the electrode's source.
-The LNA core is drawn, and every bench simulates its C-only extraction; the other blocks are schematics with estimated wire loads.
+Every analog block is drawn, and every bench simulates each block's C-only extraction; the wires between the blocks are estimated loads, and the LNA's two settle inverters are schematic.
 The corners are tt (1.8 V, 27 C), ss_cold (slow, 1.7 V, 0 C, resistors and capacitors high), ff_hot (fast, 1.9 V, 70 C), and sf_hot and fs_hot (skewed, 1.7 V, 70 C), the hot ones with resistors and capacitors low; some rows add 0 and 70 C at each corner.
 
 ## Pins
@@ -49,7 +49,7 @@ A request or a write to any pixel of the column restarts the shared count, so a 
 No event moves a hold's end earlier: a request during an LNA hold keeps the longer of the two, and the VGA hold after it covers every pixel that was asked, at the hold lengths in force when it was asked.
 A pixel that is recording is not touched by another pixel's request.
 Because one counter serves the column, the controller should batch a column's requests and writes and then leave the column quiet for the LNA hold and the longer VGA hold; writes more often than the VGA hold keep every pixel of the column that is in a hold from recording, and one pixel's long hold (the 2^28-cycle holds at 0 C) holds the others with it.
-`pixel_config` joins one sequencer and one register for the testbenches and the function bench, and passes the former single-pixel logic bench unchanged.
+`pixel_config` joins one sequencer and one register for the testbenches and the function bench; the single-pixel logic bench checks it edge by edge against a model of these rules.
 
 ## Operation
 
@@ -98,60 +98,65 @@ The figures are from `make release-crest` on the extracted core.
 ## Results
 
 Each row of the specification, with the worst of the five corners and its margin to the limit.
-The source says whether the figure comes from the model, the schematic or an extracted layout: "extracted core" means the chain with the drawn LNA core's C-only extraction and the other blocks' schematics.
+The source says whether the figure comes from the model, the schematic or an extracted layout: "extracted" means the chain with every drawn block's C-only extraction.
 
 | Row | Limit | Worst | Corner | Margin | Bench, source |
 |---|---|---|---|---|---|
-| passband gain at 100 Hz | 200 to 320 V/V | 217.1 and 283.6 V/V | ss_cold, sf_hot | 17.1 and 36.4 V/V | chain_ac, extracted core |
-| upper -3 dB frequency, 0 and 70 C | 5 kHz or more | 10.7 kHz | ss_cold at 70 C | 5.7 kHz | chain_ac, extracted core |
-| lower -3 dB frequency at 70 C | 5 Hz or less | 3.37 Hz | sf_hot | 1.63 Hz | chain_ac, extracted core |
-| lower -3 dB frequency at 70 C, 20 mismatch samples | 5 Hz or less | 3.39 Hz | sf_hot | 1.61 Hz | chain_ac, extracted core |
-| input noise, 1 Hz to 5 kHz | 50 uVrms or less | 45.7 uVrms | sf_hot | 4.3 uVrms | chain_noise, extracted core |
-| vdd rejection at 100 Hz | 40 dB or more | 55.5 dB | ss_cold | 15.5 dB | chain_psrr, extracted core |
-| vss rejection at 100 Hz | 40 dB or more | 47.5 dB | fs_hot | 7.5 dB | chain_psrr, extracted core |
-| vdd and vss rejection, 30 mismatch samples at tt | 40 dB or more | 58.5 and 60.0 dB | tt | 18.5 dB | chain_psrr, extracted core |
-| THD of 1 mV at 100 Hz | 1 % or less | 0.193 % | tt | 0.81 % | chain_thd, extracted core |
-| THD, 10 mismatch samples at ss_cold | 1 % or less | 0.123 % | ss_cold | 0.88 % | chain_thd, extracted core |
-| power, configuration clock stopped | 15 uW or less | 10.6 uW | tt | 4.4 uW | power, extracted core |
-| LNA loop phase margin, switch open and closed | 50 degrees or more | 59.9 degrees | fs_hot | 9.9 degrees | lna_loop, extracted core |
-| drawn core's loop alone (`signoff/lna_core.toml`) | 50 degrees or more | 61.8 degrees | fs_hot | 11.8 degrees | core_loop, extracted core |
-| VGA loop phase margin, every code | 50 degrees or more | 77.2 degrees | fs_hot, code 0 | 27.2 degrees | vga_loop, extracted core |
-| bias start-up, 10 us and 1 ms ramps | 200 us or less | 20.5 us | ss_cold | 179.5 us | startup, extracted core |
-| bias start-up, 20 mismatch samples at ss_cold | 200 us or less | 21.1 us | ss_cold | 178.9 us | startup, extracted core |
-| whole pixel with its logic, at tt alone and at every corner | 200 to 320 V/V | 216.5 V/V (245.9 at tt) | ss_cold | 16.5 V/V | function, extracted core |
-| model's passband gain against the transistors, 16 codes | 5 % or less | 0.0016 % | tt | 5.0 % | model, model against the extracted core |
+| passband gain at 100 Hz | 200 to 320 V/V | 216.6 and 280.9 V/V | ss_cold, sf_hot | 16.6 and 39.1 V/V | chain_ac, extracted |
+| upper -3 dB frequency, 0 and 70 C | 5 kHz or more | 10.65 kHz | ss_cold at 70 C | 5.65 kHz | chain_ac, extracted |
+| lower -3 dB frequency at 70 C | 5 Hz or less | 4.02 Hz | sf_hot | 0.98 Hz | chain_ac, extracted |
+| lower -3 dB frequency at 70 C, 20 mismatch samples | 5 Hz or less | 4.10 Hz | sf_hot | 0.90 Hz | chain_ac, extracted |
+| input noise, 1 Hz to 5 kHz | 50 uVrms or less | 45.3 uVrms | sf_hot | 4.7 uVrms | chain_noise, extracted |
+| vdd rejection at 100 Hz | 40 dB or more | 55.1 dB | ss_cold | 15.1 dB | chain_psrr, extracted |
+| vss rejection at 100 Hz | 40 dB or more | 49.2 dB | fs_hot | 9.2 dB | chain_psrr, extracted |
+| vdd and vss rejection, 30 mismatch samples at tt | 40 dB or more | 59.2 and 64.3 dB | tt | 19.2 dB | chain_psrr, extracted |
+| THD of 1 mV at 100 Hz | 1 % or less | 0.221 % | fs_hot | 0.78 % | chain_thd, extracted |
+| THD, 10 mismatch samples at ss_cold | 1 % or less | 0.107 % | ss_cold | 0.89 % | chain_thd, extracted |
+| power, configuration clock stopped | 15 uW or less | 10.65 uW | tt | 4.35 uW | power, extracted |
+| LNA loop phase margin, switch open and closed | 50 degrees or more | 59.8 degrees | fs_hot | 9.8 degrees | lna_loop, extracted |
+| drawn LNA core's loop alone (`signoff/lna_core.toml`) | 50 degrees or more | 61.8 degrees | fs_hot | 11.8 degrees | core_loop, extracted LNA core |
+| drawn VGA core's loop alone, codes 0000 and 1111 (`signoff/vga_core.toml`) | 50 degrees or more | 73.3 degrees | fs_hot, code 0000 | 23.3 degrees | vga_core_loop, extracted VGA core |
+| VGA loop phase margin, every code | 50 degrees or more | 71.7 degrees | fs_hot, code 0 | 21.7 degrees | vga_loop, extracted |
+| bias start-up, 10 us and 1 ms ramps | 200 us or less | 21.6 us | ss_cold | 178.4 us | startup, extracted |
+| drawn bias alone, 10 us ramp (`signoff/bias.toml`) | 200 us or less | 16.1 us | ss_cold | 183.9 us | bias_startup, extracted bias |
+| bias start-up, 20 mismatch samples at ss_cold | 200 us or less | 22.1 us | ss_cold | 177.9 us | startup, extracted |
+| whole pixel with its logic, at tt alone and at every corner | 200 to 320 V/V | 216.0 V/V (245.2 at tt) | ss_cold | 16.0 V/V | function, extracted |
+| model's passband gain against the transistors, 16 codes | 5 % or less | 0.58 % | fs_hot | 4.42 % | model, model against the extracted chain |
 | logic bench failures, unknown outputs after reset | 0 | 0, 0 | Icarus | | logic_bench, logic_reset, RTL |
-| setup and hold slack of the routed logic, 5 % derate, clock at 50 MHz | 0 ns or more | 4.17 ns, 0.19 ns | slow, fast | 4.17 ns, 0.19 ns | logic_flow, routed layout |
+| setup and hold slack of the routed logic, 5 % derate, clock at 50 MHz | 0 ns or more | 0.68 ns, 0.19 ns | slow, fast | 0.68 ns, 0.19 ns | logic_flow, routed layout of both blocks |
 | violations left after routing | 0 | 0 | | | logic_flow, routed layout |
 
-Stretch rows, printed and gating nothing: the lower corner at 70 C is 3.37 Hz against 1 Hz, and the noise 45.7 against 30 uVrms.
+Stretch rows, printed and gating nothing: the lower corner at 70 C is 4.02 Hz against 1 Hz, and the noise 45.3 against 30 uVrms.
 
 The power row stops the configuration clock.
-With the array's 500 kHz clock running and the bus idle, the routed `pixel_config` draws 2.0 uW more at the typical corner (1.2 uW in its registers' clock pins and 0.8 uW in the clock tree), 12.6 uW in all; this is OpenSTA's estimate on the flow's routed netlist and parasitics (`flow/power.tcl`, written to `build/flow/power.rpt` by `make flow`).
-The figure also leaves out the configuration register's own leakage (2 nW by the same estimate).
+With the array's 500 kHz clock running and the bus idle, the pixel's routed register draws 0.28 uW more at the typical corner, and the column's sequencer 2.1 uW, shared by every pixel of the column; this is OpenSTA's estimate on each block's routed netlist and parasitics (`flow/power.tcl`, written to `build/flow/BLOCK.power.rpt` by `make flow`).
+The figure also leaves out the register's own leakage (0.2 nW by the same estimate).
 
 The project's own rows hold the design to budgets that the specification leaves to it.
 
 | Project row | Limit | Worst | Corner | Margin | Bench, source |
 |---|---|---|---|---|---|
 | diode pair, current at +100 mV over that at -100 mV | 0.9 to 1.1 | 1.0028 | ss_cold | 0.097 | pair, schematic |
-| LNA output offset from vref at 70 C | 130 mV or less | 89.4 mV | fs_hot | 40.6 mV | chain_ac, extracted core |
-| the same, 20 mismatch samples at ff_hot | 130 mV or less | 86.3 mV | ff_hot | 43.7 mV | chain_ac, extracted core |
-| VGA output offset from vref at 70 C | 250 mV or less | 219.1 mV | ss_cold at 70 C | 30.9 mV | chain_ac, extracted core |
-| the same, 20 mismatch samples at fs_hot | 250 mV or less | 239.1 mV | fs_hot | 10.9 mV | chain_ac, extracted core |
-| time to record after power-up, 70 C holds | 0.3 s or less | 0.328 s, missed | ff_hot | -0.028 s | settle, extracted core |
-| time to record after a settle request | 0.3 s or less | 0.210 s | ff_hot | 0.090 s | settle, extracted core |
-| time to record after a gain write | 0.12 s or less | 0.096 s | sf_hot | 0.024 s | settle, extracted core |
-| largest distance from the final level after power-up, a request and a write | 0.3 V or less | 0.211, 0.212, 0.231 V | fs_hot, sf_hot | 0.069 V | settle, extracted core |
-| model's lower -3 dB frequency against the transistors at 70 C | 1 % or less | 0.041 % | fs_hot | 0.96 % | model, model against the extracted core |
-| model's gain at 10 Hz against the transistors | 0.1 dB or less | 0.015 dB | sf_hot | 0.085 dB | model, model against the extracted core |
-| model's input noise against the transistors | 5 % or less | 1.72 % | sf_hot | 3.28 % | model, model against the extracted core |
+| LNA output offset from vref at 70 C | 130 mV or less | 89.4 mV | fs_hot | 40.6 mV | chain_ac, extracted |
+| the same, 20 mismatch samples at ff_hot | 130 mV or less | 85.8 mV | ff_hot | 44.2 mV | chain_ac, extracted |
+| VGA output offset from vref at 70 C | 250 mV or less | 132.3 mV (218.5 mV with the string's junctions mended) | ss_cold at 70 C | 117.7 mV | chain_ac, extracted |
+| the same, 20 mismatch samples at fs_hot | 250 mV or less | 139.5 mV | fs_hot | 110.5 mV | chain_ac, extracted |
+| time to record after power-up, 70 C holds | 0.3 s or less | 0.268 s (0.326 s at ff_hot with the VGA string mended, missed) | fs_hot | 0.032 s | settle, extracted |
+| time to record after a settle request | 0.3 s or less | 0.155 s (0.198 s mended) | fs_hot | 0.145 s | settle, extracted |
+| time to record after a gain write | 0.12 s or less | 0.039 s (0.092 s mended) | ff_hot | 0.081 s | settle, extracted |
+| largest distance from the final level after power-up, a request and a write | 0.3 V or less | 0.127, 0.129, 0.128 V | sf_hot, fs_hot | 0.171 V | settle, extracted |
+| model's lower -3 dB frequency against the transistors at 70 C | 1 % or less | 0.065 % | sf_hot | 0.94 % | model, model against the extracted chain |
+| model's gain at 10 Hz against the transistors | 0.1 dB or less | 0.006 dB | sf_hot | 0.094 dB | model, model against the extracted chain |
+| model's input noise against the transistors | 5 % or less | 1.60 % | sf_hot | 3.40 % | model, model against the extracted chain |
+| four pixels on one column sequencer, random writes | 0 failures | 0 | Icarus | | logic_column, RTL |
 
 The distance after each event is the VGA's own hot offset, held against its rest level while settle_vga is high, not clipping.
-The time to record after power-up misses by 28 ms: after release the replica string's far node still moves towards its rest level, and the VGA multiplies what it couples onto the + input.
-Power-up holds of 2^14, 2^15 and 2^16 cycles gave 0.326, 0.328 and 0.356 s at ff_hot, so the row stands as out of reach in `signoff/pending` (`doc/failures.md`).
+The time to record after power-up passes on the sign-off's extraction only because the extracted VGA string, with 13 of its 28 diodes given no junction area, settles faster than the drawn one.
+With those junctions mended by hand in a copy of the extraction it reads 0.326 s at ff_hot, 26 ms over the project's 0.3 s: after release the replica string's far node still moves towards its rest level, and the VGA multiplies what it couples onto the + input.
+Power-up holds of 2^14, 2^15 and 2^16 cycles gave 0.326, 0.328 and 0.356 s at ff_hot before the VGA was drawn (`doc/failures.md`).
+The mended figures in the table are from `signoff sim` of the settle bench on that copy, at ff_hot and fs_hot.
 
-At sf_hot the noise splits into 29.6 uVrms from the LNA string, 12.5 from the replica network, 19.4 from the settle switches' junctions, 4.1 from the VGA string and 25.6 from everything else (op-amps, wells, resistors), as chain_noise prints them.
+At sf_hot the noise splits into 29.4 uVrms from the LNA string, 12.4 from the replica network, 19.1 from the settle switches' junctions, 4.3 from the VGA string and 25.4 from everything else (op-amps, wells, resistors), as chain_noise prints them.
 At tt the total is 13.1 uVrms, almost all of it the op-amps.
 
 ## Curves
@@ -191,18 +196,25 @@ The wells start preset to vref, so the drift that empty wells would cause after 
 
 ## Area
 
+Every analog block is drawn, and `layout/pixel.py` assembles them with the pixel's register into the cell `aeg_channel` (`make pixel`), which passes Magic's and KLayout's DRC and matches its schematic `cells/aeg_channel.spice` in netgen.
+The figures are signoff's, from `signoff run` of each block's configuration and of `signoff/channel.toml`.
+
 | Part | Area | Source |
 |---|---|---|
-| LNA core (op-amp, C1, C2, string, settle switch, replica network), drawn | 29,100 um2 (180.8 by 160.9 um) | signoff's `aeg_lna_core.area_um2` |
-| other analog blocks (bias 8,900, VGA 3,300, follower and select 200 um2) | 12,500 um2, estimated | `make area` |
-| `pixel_config` as the flow placed it (core area, 40 % utilisation) | 8,700 um2 | `make flow` |
-| whole channel | 50,200 um2, about 224 by 224 um | |
+| LNA core (op-amp, C1, C2, string, settle switch, replica network) | 29,100 um2 (180.8 by 160.9 um) | `aeg_lna_core.area_um2` |
+| VGA core (op-amp, bank and switches, C2', string, settle switch) | 2,161 um2 (60.4 by 35.8 um) | `aeg_vga_core.area_um2` |
+| bias | 2,606 um2 (78.6 by 33.2 um) | `aeg_bias.area_um2` |
+| follower | 221 um2 | `aeg_buffer.area_um2` |
+| select switch | 26 um2 | `aeg_select.area_um2` |
+| pixel's register, as the flow placed it | 938 um2 (51.2 by 18.2 um) | the flow's die area |
+| whole pixel, assembled | 35,101 um2 (218.1 by 160.9 um) | `aeg_channel.area_um2` |
 
-The first-generation site was 126 by 126 um, about 15,900 um2, for the amplifier, a stimulator and a 10-bit site memory (the doctoral thesis on CMOS-assisted nanoelectrode arrays, chapter 4), so this channel alone is 3.2 times that area, and the drawn LNA core 1.8 times it.
-`make area` estimates each undrawn block from its schematic: every device's drawn footprint with its spacing, scaled by the ratio of the drawn core's area to its own devices' footprint (1.77).
-The estimate is rough, because the drawn core is mostly MIM capacitors, which pack better than small transistors.
-The 8 pF C1, the 2.3 pF of the replica network and the 6.3 pF compensation capacitor take most of the core, the bias block's 2.3 MOhm of poly resistor most of the rest.
-For a denser array the bias and the configuration logic can serve a column or the whole array rather than each pixel, which would bring the channel near 33,000 um2.
+![The assembled pixel](pixel.png)
+
+The register, the LNA's two settle inverters and the select switch sit in an empty pocket of the LNA core's box, and the bias, follower and VGA core in a 37 um column at its right; the blocks are joined on metal5 lines that reach the LNA core's internal trunks through a band free of its metal4, and on metal3 and metal4 in the gaps.
+The original site was 126 by 126 um, about 15,900 um2, for the amplifier, a stimulator and a 10-bit site memory (the doctoral thesis on CMOS-assisted nanoelectrode arrays, chapter 4), so the pixel as drawn is 2.2 times that area, and the project's row pixel_area (15,876 um2 at most) is not met; it stands in `signoff/pending`.
+The LNA core's 8 pF C1, 2.3 pF replica capacitor and 6.3 pF compensation capacitor take most of it, and the core's MIM lies beside its op-amp rather than over it; a compact core is the next attempt (`doc/failures.md`).
+The column's sequencer (12,284 um2) serves every pixel of a column and is not part of the pixel.
 
 ## Design
 
@@ -254,22 +266,37 @@ The VGA is the same circuit with C2' = 40 fF (four 10 fF units) and an input ban
 Each switched unit's bottom plate goes either to the LNA output or to vref through transmission gates, so the VGA's feedback factor is the same at every code, and the gain is 0.75 (1 + k) for code k, 12.0 at 1111.
 Its string has fourteen pairs and its settle switch is a thin-oxide nfet, because the VGA output swings 0.25 V below vref and a thick-oxide switch leaked on those troughs.
 
+`layout/vga_core.py` draws the VGA core, 60.4 by 35.8 um (2,161 um2).
+The bank's 45 units, C0's 3 and C2''s 4 sit in a 10 by 10 array of 2.1 um units inside a ring of dummies, with each bit's units in whole columns on the array's lower edge; a common-centroid split would need a metal2 line more per bit under the array, which already carries the op-amp's buses.
+Under the array lie the string (15 wells), the op-amp's rows and a strip of the eight transmission gates over ten kit inverters; the 0.8 pF compensation capacitor lies over the settle switch and the input pair, which is interdigitated ABBAABBA with a dummy at each end.
+The drawn core adds 2.6 fF from the op-amp's input to its sp node under Cc's plate and 5.3 fF to vss, which takes the loop's worst margin from 77.2 to 71.7 degrees.
+
 ### Follower, select and bias
 
 The follower is a pfet_01v8_lvt (w20/l0.5) with its body on its source, fed with 1.5 uA by six bias units.
 Its gate-source voltage is 0.47 V at ss_cold, and during the THD run's peaks its current source keeps at least 0.56 V (ss_cold), 0.76 V (tt) and 0.80 V (ff_hot), as chain_thd prints them.
-The select switch is a transmission gate with its own kit inverter.
-The bias network holds 250 nA in a w2/l4 pfet unit within 10 % over the corners and, loaded by the whole pixel, starts within 20 us of a supply ramp.
+The select switch is a transmission gate of lvt devices (nfet w1/l0.15, pfet w4/l0.35) with its own kit inverter; standard-threshold devices read 79.6 kOhm at ss_cold near 0.9 V, where body effect leaves both nearly off, and the lvt pair reads 4.8 kOhm at worst over the follower's 0.25 to 1.5 V.
+The bias network holds 250 nA in a w2/l4 pfet unit within 10 % over the corners and, loaded by the whole pixel, starts within 22 us of a supply ramp.
+
+`layout/buffer.py`, `layout/select_switch.py` and `layout/bias.py` draw these blocks on local interconnect, metal1 and metal2 only.
+The follower's six bias units share one diffusion and the follower is ten 2 um fingers in its own well (39.6 by 5.6 um).
+The bias's 2.3 MOhm is ten snakes of fourteen high_po bodies at the kit's 0.21 um spacing, each snake one 250 um resistor of the schematic; the loop mirror and the vbp pair are each common-centroid on shared diffusion (78.6 by 33.2 um, 2,606 um2).
 
 ### Configuration logic
 
-`pixel_config` is taken from RTL to a routed layout by the kit's stock OpenROAD flow on sky130hd (`make flow`, about two minutes).
-Yosys reads the SystemVerilog through its slang front end and maps it to 456 cells, 59 of them registers.
-The flow places the cells on a 98.6 by 98.6 um die (8,678 um2 core, 3,896 um2 of cells), builds a clock tree of clkbuf_4 and routes the block.
+The logic is split between what each pixel must hold and what a column of pixels shares.
+`pixel_register` keeps the pixel's gain code, a waiting flag and its two settle lines (seven flip-flops), and `column_sequencer` keeps the three hold lengths, a 32-bit down-counter, the exponent in use and the VGA hold owed after the LNA hold.
+Both go from RTL to a routed layout through the kit's stock OpenROAD flow on sky130hd (`make flow`, about two minutes each), with a power grid of metal1 rails and metal4 straps that leaves metal5 to the pixel's own wiring.
+
+| Block | Die | Cells | Setup slack, slow | Hold slack, fast | Power at 500 kHz, tt |
+|---|---|---|---|---|---|
+| `pixel_register`, in every pixel | 51.2 by 18.2 um, 938 um2 | 462 um2 | 6.48 ns | 0.19 ns | 0.28 uW |
+| `column_sequencer`, once a column | 12,284 um2 | 5,239 um2 | 0.68 ns | 0.21 ns | 2.1 uW |
+
 Timing is repaired and checked at a slow corner (ss, 1.60 V, 100 C) and a fast one (ff, 1.95 V, -40 C), which bracket the channel's range, with a 5 % early and late derate and the clock timed at 50 MHz, 100 times the array's 500 kHz.
-The bus inputs arrive 1 to 6 ns after the clock edge, and the outputs must be settled 4 ns before the next one.
-On the routed layout with its extracted parasitics the worst setup slack is 4.17 ns at the slow corner and the worst hold slack 0.19 ns at the fast corner, and the router leaves no violation.
-The slowest path is the 32-bit hold counter's carry chain, which would allow 63 MHz.
+The bus arrives 1 to 6 ns after the clock edge, the sequencer's done lines must be settled 10 ns after it and reach the farthest pixel's register by 12 ns, and the pixel's gain and settle lines must be settled 4 ns before the next edge.
+The router leaves no violation in either block.
+The flow does not use the kit's clkdlybuf4s15 delay cells, in which Magic's full rules find two licon.8a errors each.
 
 ### Model
 
@@ -307,7 +334,7 @@ The original is the first-generation pixel of the doctoral thesis on CMOS-assist
 | replica of the string's well network on the LNA's + input | the hot wells alone leave about 1.6 dB of vss rejection at fs_hot | chain_psrr at fs_hot: 41.8 dB on the schematic before, 47.5 dB on the extracted core after |
 | holds written by the controller, switches closed from reset | the wells charge from 0 V through the diodes, minutes at 0 C; with fixed short holds the column sat at a rail for seconds | function at fs_hot: 120.9 V/V before, 216.5 to 283.0 V/V at the five corners now; settle rows, `make settle-long` |
 | bias with a diode's Vgs across 2.3 MOhm of res_high_po and an lvt mirror | a PTAT current follows the resistor's corners; a pfet_01v8 diode left the wide devices no headroom at ss, 0 C | startup: 20.5 us at ss_cold; bias current within 10 % over the corners |
-| the 10-bit site memory becomes `pixel_config`, a register and settle sequencer with written holds | the settle switches need timed holds that suit every temperature | logic_bench, logic_reset, function; logic_flow: 4.17 ns setup and 0.19 ns hold slack, no violation |
+| the 10-bit site memory becomes a register in each pixel and a settle sequencer with written holds shared by the column | the settle switches need timed holds that suit every temperature, and a counter in every pixel took 8,700 um2 | logic_bench, logic_reset, logic_column, function; logic_flow: no negative slack, no violation |
 | gain referred to the electrode's source | the specification's rows include the electrode's division | every chain bench |
 
 ## Benches and their limits of use

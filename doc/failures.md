@@ -258,3 +258,16 @@ The extraction writes as=0 on 13 of the 28 diodes of the VGA string, as it does 
 With the VGA core drawn, the VGA's offset at 70 C falls from 218.5 to 132 mV and the lower band edge at sf_hot rises from 3.36 to 4.02 Hz, under the 5 Hz limit but with 0.98 Hz of margin against 1.63 Hz before.
 A copy of the extraction with the schematic's junction sizes put back gives 3.08 Hz and 218.5 mV, so the drawn wiring is not the cause; the row stays met on the extraction, and the tool's part is in `signoff/pending`.
 The project's time to record after power-up moves the same way: 0.268 s at fs_hot on the sign-off's extraction, where it was 0.328 s at ff_hot before the VGA core was drawn, and 0.326 s at ff_hot (0.325 s at fs_hot) on a copy of the extraction with the VGA string's junctions mended by hand (`signoff sim` of the settle bench on that copy). The row passes in the sign-off, so it has left `signoff/pending`, but the channel as drawn still records about 26 ms later than the project's 0.3 s after power-up; the three holds tried before stand.
+
+## The pixel's area
+
+The project's row pixel_area holds the whole drawn pixel, with its register, to the original site's 15,876 um2.
+First attempt: the blocks assembled around the LNA core as it was drawn, 35,101 um2 (218.1 by 160.9 um, `signoff run signoff/channel.toml`).
+The register, the LNA's settle inverters and the select switch fit in a pocket of the LNA core's box, and the rest adds a 37 um column; the LNA core's own 29,100 um2 is the cause, because its C1 array, replica array and compensation capacitor lie beside its op-amp.
+
+## Assembling the pixel
+
+Via pads first landed 0.6 to 1.0 um from the VGA's MIM units, where Magic wants 1.34 um (capm.11); the channel between the follower and the VGA core was widened and the vias moved.
+Extensions of the register's pins, drawn 0.4 um wide against its 0.3 um pins, came within 0.3 um of the register's own metal3; they now keep the pins' width.
+The LNA's settle drive first ran 2.1 um beside the replica array's metal4 plane, the + input, and put 2.13 fF on it; it now runs in the gap beside the bias, with 1.10 fF.
+Magic's full rules marked licon.8a twice in each of the flow's clkdlybuf4s15 hold buffers in the register, at a 0.01 um poly jog beside the cell's input contact, so the flow no longer uses that cell.
