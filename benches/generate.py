@@ -293,15 +293,7 @@ def core_loop_deck():
 .include ../cells/aeg_lna_wells.spice
 .param vref=0.45 rhelp=1T
 
-VDD vdd 0 {{vdd}}
-VSS vss 0 0
-
-* bias from kit devices at the bias block's unit currents
-IBP vbp 0 250n
-XBP vbp vbp vdd vdd {device("aeg_bias", "XMout")}
-IBN vdd vcasn 200n
-XBN vcasn vcasn vss vss {device("aeg_bias", "XMcas")}
-
+{kit_bias()}
 * electrode, pad and vref feed as in the chain
 {ELECTRODE}CWPAD pad vss 1f
 
@@ -326,6 +318,19 @@ CWLNA out vss 10f
 """
 
 
+def kit_bias():
+    """Supplies and a bias from kit devices at the bias block's unit currents, for the loop decks of one core."""
+    return f"""VDD vdd 0 {{vdd}}
+VSS vss 0 0
+
+* bias from kit devices at the bias block's unit currents
+IBP vbp 0 250n
+XBP vbp vbp vdd vdd {device("aeg_bias", "XMout")}
+IBN vdd vcasn 200n
+XBN vcasn vcasn vss vss {device("aeg_bias", "XMcas")}
+"""
+
+
 def vga_core_loop_deck():
     nodes = ["inn"] + [f"n{index}" for index in range(1, pairs("vga"))] + ["out"]
     helper_lines = [f"RH{index} {a} {b} {{rhelp}} tce=9 ac=1e30 noisy=0" for index, (a, b) in enumerate(zip(nodes, nodes[1:]), 1)]
@@ -338,15 +343,7 @@ def vga_core_loop_deck():
 .include controls.spice
 .param vref=0.45 rhelp=1T
 
-VDD vdd 0 {{vdd}}
-VSS vss 0 0
-
-* bias from kit devices at the bias block's unit currents
-IBP vbp 0 250n
-XBP vbp vbp vdd vdd {device("aeg_bias", "XMout")}
-IBN vdd vcasn 200n
-XBN vcasn vcasn vss vss {device("aeg_bias", "XMcas")}
-
+{kit_bias()}
 * vref feed as in the chain, and the LNA's output as the source
 * The LNA's closed-loop output in the chain reads 2.1 kOhm at 66 kHz and 5.3 kOhm at 1 MHz (tt,
 * schematic), the two crossovers of this loop, so the larger stands in for it.
