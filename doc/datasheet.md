@@ -162,6 +162,7 @@ At tt the total is 13.1 uVrms, almost all of it the op-amps.
 ## Curves
 
 Every plot is drawn by `doc/plots.py` (`make plots`) from the last `signoff run signoff/aegnode.toml`, a schematic run of chain_ac (`--schematic`), and `make replay`.
+The plots below were drawn when the LNA core alone was drawn; they have not been redrawn since the VGA core, the bias, the follower and the switch were drawn, and the tables above are the newer figures.
 
 ![Gain from the electrode's source at the five corners](chain_gain.png)
 
