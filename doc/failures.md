@@ -264,6 +264,11 @@ The project's time to record after power-up moves the same way: 0.268 s at fs_ho
 The project's row pixel_area holds the whole drawn pixel, with its register, to the original site's 15,876 um2.
 First attempt: the blocks assembled around the LNA core as it was drawn, 35,101 um2 (218.1 by 160.9 um, `signoff run signoff/channel.toml`).
 The register, the LNA's settle inverters and the select switch fit in a pocket of the LNA core's box, and the rest adds a 37 um column; the LNA core's own 29,100 um2 is the cause, because its C1 array, replica array and compensation capacitor lie beside its op-amp.
+Second attempt, a compact LNA core, drawn but not yet assembled or landed: the op-amp rows in a strip at the bottom, both strings and both switches under the array's ring with a metal2 vref plane over them, C1's units joined into one plate over the local-interconnect shield with no circuit under C1's interior, and the replica capacitor and Cc over the op-amp, with the ports on metal4 pads at the edge.
+The core alone came to 113.1 by 138.9 um (15,709 um2, against 29,100), passing its own configuration (DRC, LVS, core_pm 61.7 degrees at fs_hot, the string_wells_merged fault caught) in scratch runs; with the other blocks beside it the pixel would still be over 15,876 um2.
+Its first draw put 8.97 fF from the op-amp's input to vss (vss rejection 44.0 dB at fs_hot), because Magic sends a metal edge's fringe to the substrate unless metal of the same layer lies beside it; metal4 neighbours for every line and vref guards brought that to 2.8 fF and the rejection to 46.9 dB, under the 47.5 dB held before.
+A metal1 strip of the + input over bare substrate, sized to give the + input a matching share of that coupling, brought it to 48.0 dB; it is tuned to Magic's fringe model and has not been reviewed, so this attempt is not in the committed design.
+The capm layer of the LNA alone needs about 9,300 um2 (273 array units, the replica capacitor and Cc), and nothing may lie under C1's interior without adding capacitance to the pad (an m2 shield adds about 65 aF/um2, about 0.6 uVrms of input noise per 1,000 um2), so the LNA core cannot come near 9,000 um2 with these capacitors.
 
 ## Assembling the pixel
 
