@@ -137,12 +137,23 @@ def test_power_without_a_supply_fails():
 # settle
 
 # The bench reads every level against vss, which it holds at -vref; the switches open at the ends of the holds.
+# The tone's source and its breakpoints are the deck's, silent until the bench alters them.
 SETTLE_TIMES = """.param t_reset=0.1m t_request=1 t_write=2 settle_end=3
 .param t_power_vga=0.3m t_request_vga=1.02 t_back_end=2.005 edge=100n
 .csparam t_reset={t_reset} t_request={t_request} t_write={t_write} settle_end={settle_end}
-.csparam t_power_vga={t_power_vga} t_request_vga={t_request_vga} t_back_end={t_back_end} edge={edge}
+.csparam t_power_lna=0.2m t_power_vga={t_power_vga} t_request_vga={t_request_vga} t_back_end={t_back_end}
+.csparam edge={edge} tone=100 tone_amplitude=1m tone_periods=4 longest_step=0.1m
 VSS vss 0 -0.45
+VREF vref 0 0
+VS src 0 sin(0 0 100 3)
+VTICK tick vss pulse(0 0 3 10u 10u 40u 100u)
 BLNA xpix.lna 0 v = 0
+"""
+
+# Middle wells that charge from 0.3 V below vref at their own rates
+SETTLE_WELLS = """BWL xpix.xl.xst.n5 0 v = min(-0.3 + 1000*time, 0)
+BWR xpix.xl.xst.r5 0 v = min(-0.3 + 500*time, 0)
+BWV xpix.xv.xst.n7 0 v = min(-0.3 + 300*time, 0)
 """
 POWER_HOLD = 0.3e-3 + 100e-9 - 0.1e-3
 REQUEST_HOLD = 0.02 + 100e-9
@@ -155,7 +166,8 @@ def settle_column(windows):
     ends = ["t_request", "t_write", "settle_end + 1"]
     terms = [f"(time >= {start} && time < {end} ? {level} + {step}*exp(-(time - {start})/{tau}) : 0)"
              for (level, step, tau), start, end in zip(windows, starts, ends)]
-    return f"{SETTLE_TIMES}BCOL col_out vss v = 0.9*(time < t_reset) + " + " + ".join(terms) + "\n"
+    return (f"{SETTLE_TIMES}{SETTLE_WELLS}BVGA xpix.vga 0 v = 0\n"
+            "BCOL col_out vss v = 250*v(src) + 0.9*(time < t_reset) + " + " + ".join(terms) + "\n")
 
 
 def test_settle_times_and_excursions_of_known_decays():
@@ -179,7 +191,8 @@ def test_settle_of_a_column_that_stays_in_the_band_records_at_the_end_of_each_ho
 
 def settle_bumps(first, second):
     """A level column with a bump 50 ms and another 300 ms after the request, each 10 ms wide."""
-    return (f"{SETTLE_TIMES}BCOL col_out vss v = 0.8 + {first}*exp(-((time - 1.05)/10m)^2)"
+    return (f"{SETTLE_TIMES}{SETTLE_WELLS}BVGA xpix.vga 0 v = 0\n"
+            f"BCOL col_out vss v = 250*v(src) + 0.8 + {first}*exp(-((time - 1.05)/10m)^2)"
             f" + {second}*exp(-((time - 1.3)/10m)^2)\n")
 
 
@@ -193,9 +206,91 @@ def test_settle_picks_the_larger_excursion_and_the_later_exit_either_way(first, 
     assert figures["write_record_s"] == pytest.approx(WRITE_HOLD, abs=1.1e-4)
 
 
-def test_settle_without_the_column_fails():
-    _, log = run("settle.sp", f"{SETTLE_TIMES}BCOL col_far vss v = 0.8\n")
+def test_settle_reads_each_well_at_its_own_release():
+    figures, log = run("settle.sp", settle_column([(0.80, 0.04, 0.1)] * 3))
+    # the LNA's wells at 0.2 ms, the VGA's at 0.3 ms
+    assert figures["lna_well_mv"] == pytest.approx(-100, abs=0.1), log
+    assert figures["replica_well_mv"] == pytest.approx(-200, abs=0.1)
+    assert figures["vga_well_mv"] == pytest.approx(-210, abs=0.1)
+
+
+def test_settle_without_the_replica_well_fails():
+    _, log = run("settle.sp", settle_column([(0.80, 0.04, 0.1)] * 3).replace("BWR xpix.xl.xst.r5", "BWR xpix.xl.xst.r6"))
     assert errors(log)
+
+
+def test_settle_without_the_column_fails():
+    _, log = run("settle.sp", f"{SETTLE_TIMES}{SETTLE_WELLS}BVGA xpix.vga 0 v = 0\nBCOL col_far vss v = 0.8\n")
+    assert errors(log)
+
+
+def settle_tone(vga, gain=250.0, second=0.0, third=0.0, drift=0.0):
+    """A column that follows the source with this gain, and harmonics that grow with the VGA's distance from vref.
+
+    second and third are the harmonics' share of the fundamental per volt of that distance.
+    """
+    tone = f"{gain}*v(src)"
+    return (f"{SETTLE_TIMES}{SETTLE_WELLS}BVGA xpix.vga 0 v = {vga}\n"
+            f"BCOL col_out vss v = 0.8 + {drift}*time + {tone}"
+            f" - 2*{second}*abs(v(xpix.vga))*{tone}*{tone}/{gain * 1e-3}"
+            f" - 4*{third}*abs(v(xpix.vga))*{tone}*{tone}*{tone}/{(gain * 1e-3) ** 2}\n")
+
+
+def bump(height, at, width=0.1):
+    """A flat-topped bump of the VGA output, level within 0.2 % over the tone's 40 ms at its top."""
+    return f"{height}*exp(-((time - {at})/{width})^8)"
+
+
+def bump_start(height, at, width=0.1):
+    """Where the bench starts the tone on such a bump: within 1 mV of its top, then the next whole period."""
+    near = at - width * (-math.log(1 - 1e-3 / abs(height))) ** 0.125
+    return math.ceil(near * 100) / 100 - 1e-4
+
+
+def test_tone_at_the_vga_peak_reads_its_gain_and_distortion():
+    figures, log = run("settle.sp", settle_tone(bump(0.5, 0.623), second=0.02))
+    assert not errors(log), log
+    assert figures["vga_excursion_v"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["tone_start_s"] == pytest.approx(bump_start(0.5, 0.623), abs=1e-6)
+    assert figures["tone_gain_vv"] == pytest.approx(250, rel=0.01)
+    assert figures["tone_thd_pct"] == pytest.approx(1.0, rel=0.03)
+
+
+def test_tone_gain_and_third_harmonic_follow_the_column():
+    figures, log = run("settle.sp", settle_tone(bump(-0.25, 0.623), gain=125, third=0.02, drift=0.5))
+    assert figures["vga_excursion_v"] == pytest.approx(0.25, rel=1e-3), log
+    # a third harmonic of x^3 also takes three times its size from the fundamental
+    assert figures["tone_gain_vv"] == pytest.approx(125 * (1 - 3 * 0.005), rel=0.01)
+    assert figures["tone_thd_pct"] == pytest.approx(100 * 0.005 / (1 - 3 * 0.005), rel=0.03)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, -0.5), (-0.5, 0.3)])
+def test_tone_picks_the_larger_vga_excursion_either_way(first, second):
+    figures, log = run("settle.sp", settle_tone(f"{bump(first, 0.3)} + {bump(second, 0.7)}", second=0.02))
+    larger, at = (first, 0.3) if abs(first) > abs(second) else (second, 0.7)
+    assert figures["vga_excursion_v"] == pytest.approx(0.5, rel=1e-3), log
+    assert figures["tone_start_s"] == pytest.approx(bump_start(larger, at), abs=1e-6)
+    assert figures["tone_thd_pct"] == pytest.approx(1.0, rel=0.03)
+
+
+def test_tone_starts_at_the_release_when_the_vga_is_furthest_there():
+    figures, log = run("settle.sp", settle_tone("0.4*exp(-time/20)", second=0.02))
+    assert figures["vga_excursion_v"] == pytest.approx(0.4, rel=1e-3), log
+    assert figures["tone_start_s"] == pytest.approx(0.01 - 1e-4, abs=1e-6)
+    assert figures["tone_thd_pct"] == pytest.approx(0.8, rel=0.03)
+
+
+def test_tone_without_the_vga_output_fails():
+    figures, log = run("settle.sp", settle_tone("0").replace("BVGA xpix.vga", "BVGA xpix.buf"))
+    assert errors(log)
+    assert "tone_thd_pct" not in figures
+
+
+def test_tone_without_a_tone_at_the_column_misses_the_limit():
+    figures, log = run("settle.sp", settle_tone(bump(0.5, 0.623), gain=0.0).replace("/0.0", "/1"))
+    thd = figures.get("tone_thd_pct", math.nan)
+    assert errors(log) or not math.isfinite(thd) or thd > 100
+    assert figures.get("tone_gain_vv", 0) < 1
 
 
 # function
