@@ -103,12 +103,15 @@ test: all
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
-# The settle bench at 27 and 0 C, too long for CI, from empty wells with the holds of each temperature
-settle-long: all
-	$(SIGNOFF) sim $(CONFIG) settle --corner tt --out build/signoff/settle_long --at window=100 --at well_start=0 --at power_hold=25 --at rebuild_hold=22
+# The settle bench at 27 and 0 C from empty wells, with the holds of each temperature and the strings'
+# junctions as drawn (benches/records.toml, schematic cells only), too long for CI
+RECORDS := benches/records.toml
 
-settle-cold: all
-	$(SIGNOFF) sim $(CONFIG) settle --corner ss_cold --out build/signoff/settle_cold --at window=1800 --at well_start=0 --at power_hold=28 --at rebuild_hold=28
+settle-long:
+	$(SIGNOFF) sim $(RECORDS) settle --corner tt,ss_1v7_27c --out build/signoff/settle_long
+
+settle-cold:
+	$(SIGNOFF) sim $(RECORDS) settle --corner ss_cold --out build/signoff/settle_cold
 
 # Each block's shortest bench at the crossings of the ranges that no locked corner covers.
 CROSSINGS := ff_1v7_hot,ss_hot,ff_cold,tt_rc_high_cold,tt_rc_high_hot,tt_rc_low_cold,tt_rc_low_hot

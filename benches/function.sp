@@ -10,9 +10,9 @@ VBATH bath 0 pwl(0 0 10u {vref})
 VS src bath sin(0 1m 1k 3m)
 
 * Wells charged
-* At power-up the strings' inner wells charge from 0 V through the diodes, which takes about a minute
-* at 0 C with the switches closed, far beyond this run. We preset them to vref, their closed-switch level,
-* so the bench writes a power-up hold of a millisecond instead of the controller's minute. The LNA's
+* At power-up the strings' inner wells charge from 0 V through the diodes, which takes minutes at 0 C
+* with the switches closed, far beyond this run. We preset them to vref, their closed-switch level, so
+* the bench writes a power-up hold of a millisecond instead of the controller's minutes. The LNA's
 * input node is left to the op-amp, since a preset there while the bath is still at 0 V would leave its
 * charge on C1 (see benches/settle.sp).
 * The replica string gets the same preset, although no switch shorts it (see benches/settle.sp).

@@ -253,14 +253,15 @@ the row says so. Figures quoted here are in ``doc/datasheet.md`` with the run th
        largest distance from that level, after power-up, a request and a write.
      - rows record_after_* and excursion_after_* at ff_hot, sf_hot and fs_hot
    * - B1
-     - The power-up hold must suit 0 C, where the wells take about a minute to charge, so no fixed
+     - The power-up hold must suit 0 C, where the wells take minutes to charge, so no fixed
        count serves every temperature, and the short benches would end inside the hold.
      - serious
      - Three holds (LNA, rebuild, write) are written by the controller as 5-bit exponents of the
        clock. The short benches preset the wells by ``.ic`` and write short holds. The 0 C record
-       runs 30 min windows as ``make settle-cold``, with the simulator's ground at vref (see
-       ``doc/failures.md``): with holds of 2^28 cycles the channel records 1074 s after power-up
-       and 537 s after a request, the holds themselves, and 75.5 s and 8.4 s at 27 C.
+       runs from empty wells on the schematic as ``make settle-cold``, with the simulator's ground
+       at vref (see ``doc/failures.md``): with a power-up hold of 2^29 cycles and a rebuild hold of
+       2^28 the channel records 1611 s after power-up and 537 s after a request at ss_cold, the
+       holds themselves, and 75.5 s and 8.4 s at 27 C.
      - ``make settle-long`` and ``make settle-cold`` (``doc/crossings.md``)
    * - B2
      - At fs_hot the hot string's wells put about 7.2 fF of vss coupling on the input, 41.6 dB
@@ -389,3 +390,9 @@ the row says so. Figures quoted here are in ``doc/datasheet.md`` with the run th
        holds in force at its own request or write, and has a directed case for a write hold raised
        and lowered around a write during another pixel's LNA hold.
      - logic_column
+   * - N6
+     - On drawn junctions, 2^28-cycle 0 C holds kept the column outside 50 mV for 2209 s, the
+       replica string 15 mV short at release.
+     - moderate
+     - Power-up hold 2^29 cycles: 1611 s, the holds.
+     - ``make settle-cold``

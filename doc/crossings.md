@@ -49,26 +49,31 @@ Against the 0.87 pF that carries the signal, 7.51 fF alone is 41.3 dB of rejecti
 
 ## Settle records at 27 and 0 C
 
-`make settle-long` runs the settle bench at tt from empty wells (`--at well_start=0`), with the holds a 27 C controller writes (power-up 2^25, rebuild 2^22, write 2^9 cycles) and 100 s windows for power-up, a settle request and a write.
-`make settle-cold` runs it at ss_cold with 2^28, 2^28 and 2^9 cycles and 30 min windows.
-Both end non-zero, because `signoff sim` also prints the 70 C settle rows against these figures.
+`make settle-long` and `make settle-cold` run the settle bench of `benches/records.toml` from empty wells (`well_start = 0`), on the schematic, so that every string diode keeps its drawn junction.
+The sign-off's extraction gives some of those diodes no junction area, and they charge the wells far too fast when cold (`doc/failures.md`).
+Each corner carries the holds that the controller writes at its temperature: power-up 2^25, rebuild 2^22 and write 2^9 cycles at tt and at ss, 1.7 V, 27 C with resistors and capacitors high (ss_1v7_27c), and 2^29, 2^28 and 2^9 cycles at ss_cold.
+The windows are 600 s for power-up and 100 s for a request and a write at 27 C, and 4000 s and 1800 s at 0 C, with a 10 ms longest step.
 The time to record runs from each event until the column stays within 50 mV of its mean over the last tenth of its window and every switch has opened, and it equals the window where that never happens.
+After the record the bench runs again up to the VGA output's largest distance from vref after power-up and starts a 1 mV, 100 Hz tone there.
 The bench takes vref as the simulator's ground, because ngspice solves a string well only to about 1e-4 of its distance from ground, and that error held the cold LNA output near 0.70 V in earlier runs (`doc/failures.md`).
 
-| Record | after power-up | after a request | after a write |
-|---|---|---|---|
-| 27 C: time to record | 75.5 s | 8.39 s | 2.42 s |
-| 27 C: largest distance from the final level after it | 40 mV | 43 mV | 55 mV |
-| 27 C: final level of the column | 0.826 V | 0.829 V | 0.829 V |
-| 0 C: time to record | 1073.7 s | 536.9 s | 5.1 ms |
-| 0 C: largest distance from the final level after it | 11 mV | 12 mV | 15 mV |
-| 0 C: final level of the column | 0.938 V | 0.939 V | 0.939 V |
+`signoff run benches/records.toml` gives SIGNOFF PASS on its four rows (the tone's THD and gain at every corner, and the time to record after power-up at each temperature):
 
-At both temperatures the column is within 50 mV once the holds end, so the records after power-up and after a request equal the holds: 2^25 and 2^22 cycles (67.1 and 8.4 s) at 27 C, 2^28 and 2^28 cycles (536.9 s each) at 0 C.
-After a write the 27 C channel needs 2.4 s for the VGA's own offset to return; at 0 C the write hold alone does.
-At 0 C the LNA rests at 0.4504 V. With a power-up hold of 2^29 cycles the record after power-up was 1610.6 s, the holds again, on the extracted core and on the schematic (`--schematic`, LNA at 0.4553 V) alike.
-A shorter power-up hold on the schematic (2^27 with a rebuild hold of 2^28) left the column outside the band for 1494 s, because the wells were not yet charged.
-Earlier runs of this bench with the ground at vss put the cold LNA output near 0.70 V and never recorded within 30 min windows, with ngspice's default current tolerance and with 1e-18 A; that was the simulator's error, not the circuit's.
+| Record | tt | ss_1v7_27c | ss_cold |
+|---|---|---|---|
+| time to record after power-up | 75.5 s | 75.5 s | 1610.6 s |
+| after a request | 8.39 s | 8.39 s | 536.9 s |
+| after a write | 5.1 ms | 5.1 ms | 5.1 ms |
+| largest distance from the final level after power-up, a request and a write | 43, 42, 43 mV | 43, 42, 43 mV | 26, 14, 16 mV |
+| final level of the column after power-up | 0.829 V | 0.914 V | 0.941 V |
+| middle wells against vref as the LNA's switch opens: LNA string, replica string | -5.5, -16.8 mV | -5.5, -17.0 mV | -1.4, -5.2 mV |
+| VGA string's middle well as its switch opens | -10.7 mV | -10.8 mV | -2.5 mV |
+| VGA output's largest distance from vref after power-up | 44.9 mV | 45.0 mV | 15.8 mV |
+| tone at that instant: THD, gain | 0.189 %, 255.2 V/V | 0.145 %, 223.9 V/V | 0.146 %, 224.1 V/V |
+
+At every corner the column is within 50 mV once the holds end, so the records after power-up and after a request equal the holds: 2^25 and 2^22 cycles (67.1 and 8.4 s) at 27 C, 2^29 and 2^28 cycles (1073.7 and 536.9 s) at 0 C, and a write needs only its own hold.
+With the earlier 0 C power-up hold of 2^28 cycles (`signoff sim benches/records.toml settle --corner ss_cold --at power_hold=28`) the replica string's middle well was still 15.0 mV below vref when the LNA's switch opened.
+Its drift reached the + input after release, the VGA output moved 0.115 V after its own release, and the column came within 50 mV only 2208.7 s after reset release and 930.8 s after a request. The tone there still read 0.128 % and 224.6 V/V.
 
 ## gmin at 0 C
 

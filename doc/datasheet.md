@@ -48,7 +48,7 @@ The hold lengths and the counter that times them are shared: one `column_sequenc
 A request or a write to any pixel of the column restarts the shared count, so a pixel already in a hold holds longer than its own sequence alone would.
 No event moves a hold's end earlier: a request during an LNA hold keeps the longer of the two, and the VGA hold after it covers every pixel that was asked, at the hold lengths in force when it was asked.
 A pixel that is recording is not touched by another pixel's request.
-Because one counter serves the column, the controller should batch a column's requests and writes and then leave the column quiet for the LNA hold and the longer VGA hold; writes more often than the VGA hold keep every pixel of the column that is in a hold from recording, and one pixel's long hold (the 2^28-cycle holds at 0 C) holds the others with it.
+Because one counter serves the column, the controller should batch a column's requests and writes and then leave the column quiet for the LNA hold and the longer VGA hold; writes more often than the VGA hold keep every pixel of the column that is in a hold from recording, and one pixel's long hold (the 2^29-cycle power-up hold at 0 C) holds the others with it.
 `pixel_config` joins one sequencer and one register for the testbenches and the function bench; the single-pixel logic bench checks it edge by edge against a model of these rules.
 
 ## Operation
@@ -57,13 +57,16 @@ Because one counter serves the column, the controller should batch a column's re
 
 Hold rst_n low until the supply and vref are up.
 Reset closes both settle switches and keeps them closed, so the controller writes the three holds for its temperature and then sends the first settle request, whose LNA hold is the power-up hold.
-During that hold the strings' floating wells charge from 0 V to about vref through the diodes themselves, which takes milliseconds at 70 C and about a minute at 0 C.
+During that hold the strings' floating wells charge from 0 V to about vref through the diodes themselves, which takes milliseconds at 70 C and minutes at 0 C.
+The replica string on the LNA's + input, which no switch shorts, charges last, and until it has charged its drift reaches the + input, which the LNA and VGA multiply.
+At ss_cold its middle well is still 15 mV below vref after 2^28 cycles (9 min), when the LNA string's is within 1.4 mV, and with that power-up hold the column came within 50 mV only 2209 s after reset release.
+The 0 C power-up hold is therefore 2^29 cycles, which brings that well within 5.2 mV (`make settle-cold`, and the same record with `--at power_hold=28`, in `doc/crossings.md`).
 The controller can write a shorter LNA hold for later requests once the first has started, because each length is taken when its count starts.
 The reset values (2^9, 2^16 and 2^9 cycles) are the 70 C holds.
 
 | Hold, cycles of 500 kHz | 70 C | 27 C | 0 C |
 |---|---|---|---|
-| LNA hold at power-up, wells from 0 V | 2^13 (16 ms) | 2^25 (67 s) | 2^28 (9 min) |
+| LNA hold at power-up, wells from 0 V | 2^13 (16 ms) | 2^25 (67 s) | 2^29 (18 min) |
 | LNA hold after a later request | 2^9 (1 ms) | 2^9 | 2^9 |
 | rebuild hold | 2^16 (131 ms) | 2^22 (8.4 s) | 2^28 (9 min) |
 | write hold | 2^9 (1 ms) | 2^9 | 2^9 |
@@ -76,13 +79,14 @@ A code write moves units of the VGA's input bank between the LNA output and vref
 
 | Time to record (column within 50 mV of its final level) | 70 C | 27 C | 0 C |
 |---|---|---|---|
-| after reset release | 0.33 s | 75.5 s | 1074 s (18 min) |
+| after reset release | 0.33 s | 75.5 s | 1611 s (27 min) |
 | after a settle request | 0.21 s | 8.4 s | 537 s (9 min) |
-| after a gain write | 0.10 s | 2.4 s | 5 ms |
+| after a gain write | 0.10 s | 5 ms | 5 ms |
 
 The 70 C figures are the settle rows at ff_hot, sf_hot and fs_hot (worst of the three), with the wells preset charged.
-The 27 C figures are from `make settle-long` (tt, from empty wells, 100 s windows) and the 0 C figures from `make settle-cold` (ss_cold, from empty wells, 30 min windows); `doc/crossings.md` gives both.
-At 27 and 0 C the column is within 50 mV as soon as the switches open, so the records after power-up and after a request are the holds themselves, and a shorter hold leaves the wells or the LNA's offset unsettled.
+The 27 and 0 C figures are the records of `benches/records.toml` from empty wells, on the schematic, whose strings keep their drawn junctions: `make settle-long` at tt and at ss, 1.7 V, 27 C, and `make settle-cold` at ss_cold (`doc/crossings.md`).
+In those records the column is within 50 mV as soon as the switches open, so the times after power-up and after a request are the holds themselves.
+A 1 mV, 100 Hz tone started at the VGA output's largest distance from vref after power-up, which comes later, reads at most 0.19 % THD and 223.9 to 255.2 V/V there.
 A time to record counts until every switch has opened, because the channel does not record while one is closed.
 
 ### Releasing settle_vga
@@ -346,6 +350,6 @@ So the cold offsets that these benches print are the helpers', not the strings' 
 chain_noise adds the junction noise that ngspice leaves out: 2q(If + Ir) for every diode pair and for the settle switches' junctions on the op-amp inputs, from replica junctions at the corner.
 ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure is from .noise with the switches open.
 The function bench runs `pixel_config` in d_cosim from a 50 kHz clock, to cut its run time, and writes holds of 2^4 and 2^5 of its cycles (0.32 and 0.64 ms); the logic bench checks the product at 500 kHz.
-It and the settle bench start with the strings' wells preset to vref, their level with the switches closed, because charging them from 0 V takes about a minute at 0 C.
+It and the settle bench start with the strings' wells preset to vref, their level with the switches closed, because charging them from 0 V takes minutes at 0 C; the records of `benches/records.toml` start from empty wells instead.
 The settle bench takes vref as the simulator's ground, because ngspice solves a string well only to about 1e-4 of its distance from ground, which at 0 C acted as a femtoampere leak (`doc/failures.md`).
 The release and rebuild runs (`make release-crest`, `make rebuild-edge`) use ngspice's gear integration, because the trapezoidal rule let the closed VGA loop ring at their long steps.

@@ -276,3 +276,25 @@ Via pads first landed 0.6 to 1.0 um from the VGA's MIM units, where Magic wants 
 Extensions of the register's pins, drawn 0.4 um wide against its 0.3 um pins, came within 0.3 um of the register's own metal3; they now keep the pins' width.
 The LNA's settle drive first ran 2.1 um beside the replica array's metal4 plane, the + input, and put 2.13 fF on it; it now runs in the gap beside the bias, with 1.10 fF.
 Magic's full rules marked licon.8a twice in each of the flow's clkdlybuf4s15 hold buffers in the register, at a 0.01 um poly jog beside the cell's input contact, so the flow no longer uses that cell.
+
+## Settle records at 27 and 0 C on the drawn junctions
+
+The 27 and 0 C times to record were first taken from the settle bench on the sign-off's extraction, whose string diodes with no junction area charge the wells far too fast when cold (see "Extracted diodes with no source area").
+The records now run on the schematic (`benches/records.toml`), and the bench adds a 1 mV, 100 Hz tone at the VGA output's largest distance from vref after power-up.
+At ss_cold the 0 C holds then in the datasheet (2^28 cycles each) did not hold.
+The replica string's middle well was still 15.0 mV below vref when the LNA's switch opened, and its drift reached the + input after release.
+The VGA output moved 0.115 V after its own release, and the column came within 50 mV only 2208.7 s after reset release, where the datasheet said 1074 s, and 930.8 s after a request, where it said 537 s.
+The tone still read 0.128 % THD and 224.6 V/V there (`signoff sim benches/records.toml settle --corner ss_cold --at power_hold=28`).
+A power-up hold of 2^29 cycles leaves that well 5.2 mV below vref, and the column then stays within 26 mV of its final level once the switches open, so the time to record is the holds, 1610.6 s.
+Holds of 2^29 and 2^29 and of 2^30 and 2^28 also recorded at the end of their holds (2147.5 and 2684.4 s), so 2^29 and 2^28 is the shortest of the three.
+A copy of the extraction with every string diode's source junction set to its drawn 0.1218 um2 and 1.42 um also records at 1610.6 s with the new holds, with the column within 32 mV, and the tone reads 0.122 % and 216.8 V/V there.
+
+At 27 C the holds (2^25 and 2^22 cycles) are borne out at tt, at tt at 1.7 V and at ss, 1.7 V, 27 C: the column is within 50 mV once the switches open, the VGA moves at most 45 mV, and the tone reads 0.15 to 0.19 % THD.
+A 27 C record at ss, 1.7 V with the VGA 0.43 V from vref and 3 to 6 % THD had been expected from the same cause.
+It did not appear on the schematic, on the mended copy of the extraction (0.125 % THD at ss, 1.7 V, 27 C and 0.163 % at tt), or with the longest step anywhere from 4 ms to 0.5 s, so the 27 C holds stand.
+
+The 0 C records depend on the time step.
+With the bench's default longest step, a 30,000th of the run, the 2^28-cycle holds read 1258 s with a 2400 s window and 2095 s with longer windows after it, and the VGA's excursion 0.09 and 0.26 V.
+Fixed longest steps of 20, 10 and 5 ms gave 1785, 2171 and 1852 s and 0.12, 0.10 and 0.13 V (the 10 ms run with a 4000 s window), and reltol 1e-4 at 20 ms gave 1747 s and 0.11 V.
+The records therefore take a 10 ms longest step (`longest_step`), and with the 2^29-cycle hold the record is the holds at 5, 10 and 20 ms alike.
+At 27 C longest steps from 4 ms to 0.5 s moved the VGA's excursion by 0.5 mV.
