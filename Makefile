@@ -104,14 +104,12 @@ signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
 # The settle bench at 27 and 0 C from empty wells, with the holds of each temperature and the strings'
-# junctions as drawn (benches/records.toml, schematic cells only), too long for CI
-RECORDS := benches/records.toml
-
+# junctions as drawn (schematic cells only), too long for CI; results in build/signoff/settle_long and settle_cold
 settle-long:
-	$(SIGNOFF) sim $(RECORDS) settle --corner tt,ss_1v7_27c --out build/signoff/settle_long
+	$(SIGNOFF) run benches/settle_long.toml
 
 settle-cold:
-	$(SIGNOFF) sim $(RECORDS) settle --corner ss_cold --out build/signoff/settle_cold
+	$(SIGNOFF) run benches/settle_cold.toml
 
 # Each block's shortest bench at the crossings of the ranges that no locked corner covers.
 CROSSINGS := ff_1v7_hot,ss_hot,ff_cold,tt_rc_high_cold,tt_rc_high_hot,tt_rc_low_cold,tt_rc_low_hot

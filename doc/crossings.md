@@ -49,7 +49,7 @@ Against the 0.87 pF that carries the signal, 7.51 fF alone is 41.3 dB of rejecti
 
 ## Settle records at 27 and 0 C
 
-`make settle-long` and `make settle-cold` run the settle bench of `benches/records.toml` from empty wells (`well_start = 0`), on the schematic, so that every string diode keeps its drawn junction.
+`make settle-long` and `make settle-cold` run the settle bench from empty wells (`well_start = 0`) on the schematic, so that every string diode keeps its drawn junction (`signoff run` of `benches/settle_long.toml` and `benches/settle_cold.toml`).
 The sign-off's extraction gives some of those diodes no junction area, and they charge the wells far too fast when cold (`doc/failures.md`).
 Each corner carries the holds that the controller writes at its temperature: power-up 2^25, rebuild 2^22 and write 2^9 cycles at tt and at ss, 1.7 V, 27 C with resistors and capacitors high (ss_1v7_27c), and 2^29, 2^28 and 2^9 cycles at ss_cold.
 The windows are 600 s for power-up and 100 s for a request and a write at 27 C, and 4000 s and 1800 s at 0 C, with a 10 ms longest step.
@@ -57,7 +57,7 @@ The time to record runs from each event until the column stays within 50 mV of i
 After the record the bench runs again up to the VGA output's largest distance from vref after power-up and starts a 1 mV, 100 Hz tone there.
 The bench takes vref as the simulator's ground, because ngspice solves a string well only to about 1e-4 of its distance from ground, and that error held the cold LNA output near 0.70 V in earlier runs (`doc/failures.md`).
 
-`signoff run benches/records.toml` gives SIGNOFF PASS on its four rows (the tone's THD and gain at every corner, and the time to record after power-up at each temperature):
+Both give SIGNOFF PASS on their three rows (the tone's THD and gain, and the time to record after power-up):
 
 | Record | tt | ss_1v7_27c | ss_cold |
 |---|---|---|---|
@@ -72,7 +72,7 @@ The bench takes vref as the simulator's ground, because ngspice solves a string 
 | tone at that instant: THD, gain | 0.189 %, 255.2 V/V | 0.145 %, 223.9 V/V | 0.146 %, 224.1 V/V |
 
 At every corner the column is within 50 mV once the holds end, so the records after power-up and after a request equal the holds: 2^25 and 2^22 cycles (67.1 and 8.4 s) at 27 C, 2^29 and 2^28 cycles (1073.7 and 536.9 s) at 0 C, and a write needs only its own hold.
-With the earlier 0 C power-up hold of 2^28 cycles (`signoff sim benches/records.toml settle --corner ss_cold --at power_hold=28`) the replica string's middle well was still 15.0 mV below vref when the LNA's switch opened.
+With the earlier 0 C power-up hold of 2^28 cycles (`signoff sim benches/settle_cold.toml settle --at power_hold=28`) the replica string's middle well was still 15.0 mV below vref when the LNA's switch opened.
 Its drift reached the + input after release, the VGA output moved 0.115 V after its own release, and the column came within 50 mV only 2208.7 s after reset release and 930.8 s after a request. The tone there still read 0.128 % and 224.6 V/V.
 
 ## gmin at 0 C

@@ -84,7 +84,7 @@ A code write moves units of the VGA's input bank between the LNA output and vref
 | after a gain write | 0.10 s | 5 ms | 5 ms |
 
 The 70 C figures are the settle rows at ff_hot, sf_hot and fs_hot (worst of the three), with the wells preset charged.
-The 27 and 0 C figures are the records of `benches/records.toml` from empty wells, on the schematic, whose strings keep their drawn junctions: `make settle-long` at tt and at ss, 1.7 V, 27 C, and `make settle-cold` at ss_cold (`doc/crossings.md`).
+The 27 and 0 C figures are records from empty wells on the schematic, whose strings keep their drawn junctions: `make settle-long` at tt and at ss, 1.7 V, 27 C, and `make settle-cold` at ss_cold (`doc/crossings.md`).
 In those records the column is within 50 mV as soon as the switches open, so the times after power-up and after a request are the holds themselves.
 A 1 mV, 100 Hz tone started at the VGA output's largest distance from vref after power-up, which comes later, reads at most 0.19 % THD and 223.9 to 255.2 V/V there.
 A time to record counts until every switch has opened, because the channel does not record while one is closed.
@@ -350,6 +350,6 @@ So the cold offsets that these benches print are the helpers', not the strings' 
 chain_noise adds the junction noise that ngspice leaves out: 2q(If + Ir) for every diode pair and for the settle switches' junctions on the op-amp inputs, from replica junctions at the corner.
 ngspice has no periodic noise analysis and its devices are silent in transient, so every noise figure is from .noise with the switches open.
 The function bench runs `pixel_config` in d_cosim from a 50 kHz clock, to cut its run time, and writes holds of 2^4 and 2^5 of its cycles (0.32 and 0.64 ms); the logic bench checks the product at 500 kHz.
-It and the settle bench start with the strings' wells preset to vref, their level with the switches closed, because charging them from 0 V takes minutes at 0 C; the records of `benches/records.toml` start from empty wells instead.
+It and the settle bench start with the strings' wells preset to vref, their level with the switches closed, because charging them from 0 V takes minutes at 0 C; the records of `make settle-long` and `make settle-cold` start from empty wells instead.
 The settle bench takes vref as the simulator's ground, because ngspice solves a string well only to about 1e-4 of its distance from ground, which at 0 C acted as a femtoampere leak (`doc/failures.md`).
 The release and rebuild runs (`make release-crest`, `make rebuild-edge`) use ngspice's gear integration, because the trapezoidal rule let the closed VGA loop ring at their long steps.

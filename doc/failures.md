@@ -280,11 +280,11 @@ Magic's full rules marked licon.8a twice in each of the flow's clkdlybuf4s15 hol
 ## Settle records at 27 and 0 C on the drawn junctions
 
 The 27 and 0 C times to record were first taken from the settle bench on the sign-off's extraction, whose string diodes with no junction area charge the wells far too fast when cold (see "Extracted diodes with no source area").
-The records now run on the schematic (`benches/records.toml`), and the bench adds a 1 mV, 100 Hz tone at the VGA output's largest distance from vref after power-up.
+The records now run on the schematic (`make settle-long`, `make settle-cold`), and the bench adds a 1 mV, 100 Hz tone at the VGA output's largest distance from vref after power-up.
 At ss_cold the 0 C holds then in the datasheet (2^28 cycles each) did not hold.
 The replica string's middle well was still 15.0 mV below vref when the LNA's switch opened, and its drift reached the + input after release.
 The VGA output moved 0.115 V after its own release, and the column came within 50 mV only 2208.7 s after reset release, where the datasheet said 1074 s, and 930.8 s after a request, where it said 537 s.
-The tone still read 0.128 % THD and 224.6 V/V there (`signoff sim benches/records.toml settle --corner ss_cold --at power_hold=28`).
+The tone still read 0.128 % THD and 224.6 V/V there (`signoff sim benches/settle_cold.toml settle --at power_hold=28`).
 A power-up hold of 2^29 cycles leaves that well 5.2 mV below vref, and the column then stays within 26 mV of its final level once the switches open, so the time to record is the holds, 1610.6 s.
 Holds of 2^29 and 2^29 and of 2^30 and 2^28 also recorded at the end of their holds (2147.5 and 2684.4 s), so 2^29 and 2^28 is the shortest of the three.
 A copy of the extraction with every string diode's source junction set to its drawn 0.1218 um2 and 1.42 um also records at 1610.6 s with the new holds, with the column within 32 mV, and the tone reads 0.122 % and 216.8 V/V there.
