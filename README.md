@@ -96,4 +96,4 @@ Run the tests of the project's own measurements, bench generator, model, flow re
 Records too long for CI are make targets, and their results are in `doc/crossings.md` and `doc/datasheet.md`: `make settle-long` and `make settle-cold` run the settle bench from empty wells with the 27 and 0 C holds on the schematic, whose strings keep their drawn junctions (`benches/settle_long.toml` and `benches/settle_cold.toml`, with their own rows on a tone after power-up and on the time to record), `make crossings` each block's shortest bench at the crossings of the ranges that no corner covers, `make release-crest` and `make rebuild-edge` the two settle rules of the datasheet, and `make replay` a ten-second action-potential train through the model.
 `make plots` draws the datasheet's plots from the last sign-off run.
 `.ci/run` installs what the project uses, builds everything from source, runs the tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
-On a clean clone with an empty HOME it took 12 min 0 s on 8 cores, 7 min 54 s of it the seven sign-off runs: SIGNOFF PASS for `aegnode`, `lna_core`, `vga_core`, `bias`, `buffer` and `select`, and SIGNOFF OPEN for `channel`, whose row pixel_area is not met and stands in `signoff/pending`; the two OpenROAD flows take about four minutes of the build.
+On a clean clone with an empty HOME it took 15 min 24 s on 8 cores, 10 min 28 s of it the seven sign-off runs: SIGNOFF PASS for `aegnode`, `lna_core`, `vga_core`, `bias`, `buffer` and `select`, and SIGNOFF OPEN for `channel`, whose row pixel_area is not met and stands in `signoff/pending`; the two OpenROAD flows take about four minutes of the build.
