@@ -164,7 +164,8 @@ print lna_well_mv replica_well_mv vga_well_mv
 * Tone at the VGA's largest excursion after power-up
 * The tone starts where the VGA output first comes within 1 mV of its largest distance from vref
 * between its release and the request, or at the release if it is there already, on the next whole
-* period of the tone. alter takes that time with six digits, which a whole period keeps exact.
+* period of the tone. alter takes that time with six digits, which a whole period keeps exact below
+* 10,000 s, past the longest record's 7,600 s.
 * The record is then run again up to that instant with the tone switched on, so the tone rides on that
 * operating point.
 let vga_away = abs(v(xpix.vga) - v(vref))

@@ -286,8 +286,8 @@ The replica string's middle well was still 15.0 mV below vref when the LNA's swi
 The VGA output moved 0.115 V after its own release, and the column came within 50 mV only 2208.7 s after reset release, where the datasheet said 1074 s, and 930.8 s after a request, where it said 537 s.
 The tone still read 0.128 % THD and 224.6 V/V there (`signoff sim benches/settle_cold.toml settle --at power_hold=28`).
 A power-up hold of 2^29 cycles leaves that well 5.2 mV below vref, and the column then stays within 26 mV of its final level once the switches open, so the time to record is the holds, 1610.6 s.
-Holds of 2^29 and 2^29 and of 2^30 and 2^28 also recorded at the end of their holds (2147.5 and 2684.4 s), so 2^29 and 2^28 is the shortest of the three.
-A copy of the extraction with every string diode's source junction set to its drawn 0.1218 um2 and 1.42 um also records at 1610.6 s with the new holds, with the column within 32 mV, and the tone reads 0.122 % and 216.8 V/V there.
+Holds of 2^29 and 2^29 and of 2^30 and 2^28 also recorded at the end of their holds (2147.5 and 2684.4 s), so 2^29 and 2^28 is the shortest of the three (`signoff sim signoff/aegnode.toml settle --corner ss_cold --schematic` with those holds, `well_start=0`, `power_window=4000`, `window=20` and `longest_step=0.01`).
+A copy of the extraction with every string diode's source junction set to its drawn 0.1218 um2 and 1.42 um (made by hand and run through a scratch configuration, neither committed) also records at 1610.6 s with the new holds, with the column within 32 mV, and the tone reads 0.122 % and 216.8 V/V there.
 
 At 27 C the holds (2^25 and 2^22 cycles) are borne out at tt, at tt at 1.7 V and at ss, 1.7 V, 27 C: the column is within 50 mV once the switches open, the VGA moves at most 45 mV, and the tone reads 0.15 to 0.19 % THD.
 A 27 C record at ss, 1.7 V with the VGA 0.43 V from vref and 3 to 6 % THD had been expected from the same cause.
@@ -295,6 +295,6 @@ It did not appear on the schematic, on the mended copy of the extraction (0.125 
 
 The 0 C records depend on the time step.
 With the bench's default longest step, a 30,000th of the run, the 2^28-cycle holds read 1258 s with a 2400 s window and 2095 s with longer windows after it, and the VGA's excursion 0.09 and 0.26 V.
-Fixed longest steps of 20, 10 and 5 ms gave 1785, 2171 and 1852 s and 0.12, 0.10 and 0.13 V (the 10 ms run with a 4000 s window), and reltol 1e-4 at 20 ms gave 1747 s and 0.11 V.
+Fixed longest steps of 20, 10 and 5 ms gave 1785, 2171 and 1852 s and 0.12, 0.10 and 0.13 V (the 10 ms run with a 4000 s window), and reltol 1e-4 at 20 ms gave 1747 s and 0.11 V. The 20 and 5 ms and the reltol runs were ngspice runs of the deck that `signoff sim` wrote, with its step edited by hand before the bench took `longest_step`.
 The records therefore take a 10 ms longest step (`longest_step`), and with the 2^29-cycle hold the record is the holds at 5, 10 and 20 ms alike.
 At 27 C longest steps from 4 ms to 0.5 s moved the VGA's excursion by 0.5 mV.
