@@ -396,3 +396,9 @@ the row says so. Figures quoted here are in ``doc/datasheet.md`` with the run th
      - moderate
      - Power-up hold 2^29 cycles: 1611 s, the holds.
      - ``make settle-cold``
+   * - N7
+     - The datasheet held the bias unit's 250 nA within 10 % over the corners; the startup run
+       gives 296 nA at fs_hot.
+     - minor
+     - The datasheet gives 237 to 296 nA, the startup run's spread.
+     - startup (``signoff run signoff/aegnode.toml``)

@@ -281,7 +281,7 @@ The drawn core adds 2.6 fF from the op-amp's input to its sp node under Cc's pla
 The follower is a pfet_01v8_lvt (w20/l0.5) with its body on its source, fed with 1.5 uA by six bias units.
 Its gate-source voltage is 0.47 V at ss_cold, and during the THD run's peaks its current source keeps at least 0.56 V (ss_cold), 0.76 V (tt) and 0.80 V (ff_hot), as chain_thd prints them.
 The select switch is a transmission gate of lvt devices (nfet w1/l0.15, pfet w4/l0.35) with its own kit inverter; standard-threshold devices read 79.6 kOhm at ss_cold near 0.9 V, where body effect leaves both nearly off, and the lvt pair reads 4.8 kOhm at worst over the follower's 0.25 to 1.5 V.
-The bias network holds 250 nA in a w2/l4 pfet unit within 10 % over the corners and, loaded by the whole pixel, starts within 22 us of a supply ramp.
+A w2/l4 pfet unit on the bias network's vbp, loaded by the whole pixel, carries 252 nA at tt and 237 (ss_cold) to 296 nA (fs_hot) over the five corners, 5.9 % below to 17.5 % above tt (startup, extracted, in `signoff run signoff/aegnode.toml`). The network starts within 22 us of a supply ramp.
 
 `layout/buffer.py`, `layout/select_switch.py` and `layout/bias.py` draw these blocks on local interconnect, metal1 and metal2 only.
 The follower's six bias units share one diffusion and the follower is ten 2 um fingers in its own well (39.6 by 5.6 um).
@@ -338,7 +338,7 @@ The original is the first-generation pixel of the doctoral thesis on CMOS-assist
 | compensation to the cascode's source | plain Miller compensation left 8 degrees with the settle switch closed | lna_loop: 59.9 degrees or more, switch open and closed |
 | replica of the string's well network on the LNA's + input | the hot wells alone leave about 1.6 dB of vss rejection at fs_hot | chain_psrr at fs_hot: 41.8 dB on the schematic before, 47.5 dB on the extracted core after |
 | holds written by the controller, switches closed from reset | the wells charge from 0 V through the diodes, minutes at 0 C; with fixed short holds the column sat at a rail for seconds | function at fs_hot: 120.9 V/V before, 216.5 to 283.0 V/V at the five corners now; settle rows, `make settle-long` |
-| bias with a diode's Vgs across 2.3 MOhm of res_high_po and an lvt mirror | a PTAT current follows the resistor's corners; a pfet_01v8 diode left the wide devices no headroom at ss, 0 C | startup: 20.5 us at ss_cold; bias current within 10 % over the corners |
+| bias with a diode's Vgs across 2.3 MOhm of res_high_po and an lvt mirror | a PTAT current follows the resistor's corners; a pfet_01v8 diode left the wide devices no headroom at ss, 0 C | startup: 21.6 us at ss_cold; the bias unit carries 237 to 296 nA over the five corners |
 | the 10-bit site memory becomes a register in each pixel and a settle sequencer with written holds shared by the column | the settle switches need timed holds that suit every temperature, and a counter in every pixel took 8,700 um2 | logic_bench, logic_reset, logic_column, function; logic_flow: no negative slack, no violation |
 | gain referred to the electrode's source | the specification's rows include the electrode's division | every chain bench |
 
