@@ -155,6 +155,13 @@ SETTLE_WELLS = """BWL xpix.xl.xst.n5 0 v = min(-0.3 + 1000*time, 0)
 BWR xpix.xl.xst.r5 0 v = min(-0.3 + 500*time, 0)
 BWV xpix.xv.xst.n7 0 v = min(-0.3 + 300*time, 0)
 """
+
+
+def settle_fixture(vga="0"):
+    """The bench's times, sources and wells, with this VGA output against vref."""
+    return f"{SETTLE_TIMES}{SETTLE_WELLS}BVGA xpix.vga 0 v = {vga}\n"
+
+
 POWER_HOLD = 0.3e-3 + 100e-9 - 0.1e-3
 REQUEST_HOLD = 0.02 + 100e-9
 WRITE_HOLD = 0.005 + 100e-9
@@ -166,7 +173,7 @@ def settle_column(windows):
     ends = ["t_request", "t_write", "settle_end + 1"]
     terms = [f"(time >= {start} && time < {end} ? {level} + {step}*exp(-(time - {start})/{tau}) : 0)"
              for (level, step, tau), start, end in zip(windows, starts, ends)]
-    return (f"{SETTLE_TIMES}{SETTLE_WELLS}BVGA xpix.vga 0 v = 0\n"
+    return (settle_fixture() +
             "BCOL col_out vss v = 250*v(src) + 0.9*(time < t_reset) + " + " + ".join(terms) + "\n")
 
 
@@ -191,7 +198,7 @@ def test_settle_of_a_column_that_stays_in_the_band_records_at_the_end_of_each_ho
 
 def settle_bumps(first, second):
     """A level column with a bump 50 ms and another 300 ms after the request, each 10 ms wide."""
-    return (f"{SETTLE_TIMES}{SETTLE_WELLS}BVGA xpix.vga 0 v = 0\n"
+    return (settle_fixture() +
             f"BCOL col_out vss v = 250*v(src) + 0.8 + {first}*exp(-((time - 1.05)/10m)^2)"
             f" + {second}*exp(-((time - 1.3)/10m)^2)\n")
 
@@ -220,7 +227,7 @@ def test_settle_without_the_replica_well_fails():
 
 
 def test_settle_without_the_column_fails():
-    _, log = run("settle.sp", f"{SETTLE_TIMES}{SETTLE_WELLS}BVGA xpix.vga 0 v = 0\nBCOL col_far vss v = 0.8\n")
+    _, log = run("settle.sp", settle_fixture() + "BCOL col_far vss v = 0.8\n")
     assert errors(log)
 
 
@@ -230,7 +237,7 @@ def settle_tone(vga, gain=250.0, second=0.0, third=0.0, drift=0.0):
     second and third are the harmonics' share of the fundamental per volt of that distance.
     """
     tone = f"{gain}*v(src)"
-    return (f"{SETTLE_TIMES}{SETTLE_WELLS}BVGA xpix.vga 0 v = {vga}\n"
+    return (settle_fixture(vga) +
             f"BCOL col_out vss v = 0.8 + {drift}*time + {tone}"
             f" - 2*{second}*abs(v(xpix.vga))*{tone}*{tone}/{gain * 1e-3}"
             f" - 4*{third}*abs(v(xpix.vga))*{tone}*{tone}*{tone}/{(gain * 1e-3) ** 2}\n")
