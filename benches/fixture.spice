@@ -4,6 +4,7 @@
 XPIX pad col vref g0 g1 g2 g3 settle_lna settle_vga sel vdd vss aeg_pixel
 
 * electrode, its noiseless leak, and the pad to the bath
+* The bath sits at vref, where the culture's reference electrode holds it, and follows vref at power-up.
 CE src pad 1p
 RE src pad 10T noisy=0
 CPB pad bath 0.1p

@@ -402,3 +402,9 @@ the row says so. Figures quoted here are in ``doc/datasheet.md`` with the run th
      - minor
      - The datasheet gives 237 to 296 nA, the startup run's spread.
      - startup (``signoff run signoff/aegnode.toml``)
+   * - N8
+     - The datasheet left the bath open; at vss, C1 lifts the pad 0.4 V, which drains for
+       minutes, past the 27 C holds.
+     - moderate
+     - Pins, power-up and fixture put the bath at vref.
+     - ``make settle-long``, bath at vref

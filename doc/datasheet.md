@@ -22,6 +22,8 @@ The corners are tt (1.8 V, 27 C), ss_cold (slow, 1.7 V, 0 C, resistors and capac
 | sel | input | high connects the follower to the column |
 | vdd, vss | supply | 1.7 to 1.9 V |
 
+The bath, through the culture's reference electrode, must sit at vref and follow it at power-up, and every figure of this datasheet is taken so.
+
 The pixel's register `pixel_register` drives g0 to g3 and the two settle lines from the array's 500 kHz configuration clock.
 The hold lengths and the counter that times them are shared: one `column_sequencer` at the foot of each column tells every pixel of the column when a hold ends.
 
@@ -55,7 +57,8 @@ Because one counter serves the column, the controller should batch a column's re
 
 ### Power-up
 
-Hold rst_n low until the supply and vref are up.
+Hold rst_n low until the supply and vref are up, with the bath at vref.
+With the bath held at vss instead, C1 lifts the pad about 0.4 V at power-up and it drains through the electrode's leak for minutes, so at 27 C the column does not settle within the holds.
 Reset closes both settle switches and keeps them closed, so the controller writes the three holds for its temperature and then sends the first settle request, whose LNA hold is the power-up hold.
 During that hold the strings' floating wells charge from 0 V to about vref through the diodes themselves, which takes milliseconds at 70 C and minutes at 0 C.
 The replica string on the LNA's + input, which no switch shorts, charges last, and until it has charged its drift reaches the + input, which the LNA and VGA multiply.
@@ -84,7 +87,7 @@ A code write moves units of the VGA's input bank between the LNA output and vref
 | after a gain write | 0.10 s | 5 ms | 5 ms |
 
 The 70 C figures are the settle rows at ff_hot, sf_hot and fs_hot (worst of the three), with the wells preset charged.
-The 27 and 0 C figures are records from empty wells on the schematic, whose strings keep their drawn junctions: `make settle-long` at tt and at ss, 1.7 V, 27 C, and `make settle-cold` at ss_cold (`doc/crossings.md`).
+The 27 and 0 C figures are records from empty wells on the schematic, whose strings keep their drawn junctions, taken with the bath at vref: `make settle-long` at tt and at ss, 1.7 V, 27 C, and `make settle-cold` at ss_cold (`doc/crossings.md`).
 In those records the column is within 50 mV as soon as the switches open, so the times after power-up and after a request are the holds themselves.
 A 1 mV, 100 Hz tone started at the VGA output's largest distance from vref after power-up, which comes later, reads at most 0.19 % THD and 223.9 to 255.2 V/V there.
 A time to record counts until every switch has opened, because the channel does not record while one is closed.
